@@ -1,0 +1,39 @@
+PYTHON ?= python3
+CONFIG := signoff/midstep_sar.toml
+GENERATED := ip/cap_array.spice ip/dac_side.spice ip/midstep_sar.spice
+
+.PHONY: all setup netlists test conversion signoff pending clean
+
+all: netlists logic
+
+include mk/logic.mk
+
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+netlists: $(GENERATED)
+
+ip/cap_array.spice: ip/gen_cap_array.py
+	$(PYTHON) ip/gen_cap_array.py
+
+ip/dac_side.spice ip/midstep_sar.spice &: ip/gen_top.py
+	$(PYTHON) ip/gen_top.py
+
+test: setup all
+	$(PYTHON) -m pytest -q tests
+
+conversion: setup all
+	signoff sim $(CONFIG) conversion --corner typ
+
+signoff: setup all
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

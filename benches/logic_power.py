@@ -1,0 +1,144 @@
+#!/usr/bin/env python3
+"""Energy per conversion of the synthesised sar_control from the typical Liberty."""
+import argparse
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+HELPERS = ROOT / "benches" / "logic_power"
+SOURCE = ROOT / "rtl" / "sar_control.sv"
+LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+CELL_MODELS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+SEQUENCER = re.compile(r"^(stepped|direct)_\d+__(side_[pn]|gate)_")
+PERIOD_NS = 8000.0
+LEVELS = [-0.875, -0.625, -0.375, -0.125, 0.125, 0.375, 0.625, 0.875]
+
+
+class BenchError(Exception):
+    pass
+
+
+def run(command, work, log, env=None):
+    result = subprocess.run(command, cwd=work, capture_output=True, text=True,
+                            env={**os.environ, **(env or {})})
+    (work / log).write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"{command[0]} failed (exit {result.returncode}), see {work / log}")
+    return result.stdout
+
+
+def level_to_code(level):
+    # differential input in units of vref, offset-binary code
+    return min(1023, max(0, math.floor((level + 1.0) * 512)))
+
+
+def synthesise(work, liberty):
+    netlist = work / "sar_control_gates.v"
+    netlist.unlink(missing_ok=True)
+    run(["yosys", "-q", "-l", "yosys.log", "-c", str(HELPERS / "synth.tcl")], work, "yosys.out",
+        {"SOURCE": str(SOURCE), "LIBERTY": str(liberty), "NETLIST": str(netlist)})
+    if not netlist.exists():
+        raise BenchError("yosys wrote no netlist")
+    return netlist
+
+
+def simulate(work, netlist, models, mode, codes, args):
+    (work / f"codes_{mode}.hex").write_text("".join(f"{code:03x}\n" for code in codes))
+    binary = work / "testbench.vvp"
+    if not binary.exists():
+        run(["iverilog", "-g2012", "-gno-specify", "-o", str(binary), str(HELPERS / "testbench.v"),
+             str(netlist), str(models / "sg13g2_stdcell.v"), str(models / "sg13g2_udp.v")],
+            work, "iverilog.log")
+    vcd = work / f"conversion_{mode}.vcd"
+    output = run(["vvp", "-n", str(binary), f"+codes=codes_{mode}.hex", f"+count={len(codes)}",
+                  f"+vcd={vcd.name}", f"+one_step={int(mode == 'one')}",
+                  f"+ready_high={args.ready_high}", f"+ready_low={args.ready_low}",
+                  f"+quarter={args.quarter}"], work, f"vvp_{mode}.log")
+    if f"conversions = {len(codes)}" not in output:
+        raise BenchError(f"gate-level run did not finish, see {work / f'vvp_{mode}.log'}")
+    return vcd
+
+
+def report_power(work, netlist, liberty, vcd, mode, load_ff):
+    report = work / f"power_{mode}.json"
+    report.unlink(missing_ok=True)
+    output = run(["sta", "-no_init", "-no_splash", "-exit", str(HELPERS / "power.tcl")], work,
+                 f"sta_{mode}.log",
+                 {"LIBERTY": str(liberty), "NETLIST": str(netlist), "VCD": str(vcd),
+                  "REPORT": str(report), "PERIOD": str(PERIOD_NS), "LOAD": str(load_ff * 1e-3)})
+    annotated = re.search(r"Annotated (\d+) pin activities", output)
+    if not annotated or int(annotated.group(1)) == 0 or not report.exists():
+        raise BenchError(f"OpenSTA annotated no activity, see {work / f'sta_{mode}.log'}")
+    try:
+        instances = json.loads(report.read_text())
+        rows = [(row["name"], row["internal"] + row["switching"], row["leakage"]) for row in instances]
+    except (ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"unreadable power report {report}: {error}")
+    if not any(SEQUENCER.match(name) for name, _, _ in rows):
+        raise BenchError("no sequencer instance found in the power report")
+
+    # average power over whole sample periods, so watts times the period is joules a conversion
+    scale = PERIOD_NS * 1e-9 * 1e12
+    sequencer = sum(dynamic for name, dynamic, _ in rows if SEQUENCER.match(name)) * scale
+    register = sum(dynamic for name, dynamic, _ in rows if not SEQUENCER.match(name)) * scale
+    leakage = sum(leak for _, _, leak in rows) * scale
+    return sequencer, register, leakage
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("modes", nargs="*", help="four, one or both (default)")
+    inputs = parser.add_mutually_exclusive_group()
+    inputs.add_argument("--levels", type=float, nargs="+", default=LEVELS,
+                        help="differential input levels in units of vref")
+    inputs.add_argument("--codes", type=int, nargs="+", help="output codes, 0 to 1023")
+    parser.add_argument("--ready-high", type=float, default=100.0, help="ns")
+    parser.add_argument("--ready-low", type=float, default=100.0, help="ns")
+    parser.add_argument("--quarter", type=float, default=50.0, help="quarter delay behind ready, ns")
+    parser.add_argument("--load-ff", type=float, default=0.0, help="load on every output, fF")
+    parser.add_argument("--work", type=Path, default=ROOT / "build" / "logic_power")
+    args = parser.parse_args()
+
+    modes = args.modes or ["four", "one"]
+    if any(mode not in ("four", "one") for mode in modes):
+        parser.error("modes are four and one")
+    codes = args.codes if args.codes else [level_to_code(level) for level in args.levels]
+    if not codes or len(codes) > 256 or any(not 0 <= code <= 1023 for code in codes):
+        parser.error("between 1 and 256 codes, each from 0 to 1023")
+    if min(args.ready_high, args.ready_low) <= 2.0 or not 0.0 < args.quarter < min(args.ready_high, args.ready_low):
+        parser.error("ready times must exceed 2 ns and the quarter delay must be shorter than both")
+    cycle = args.ready_high + args.ready_low
+    if 10 * cycle + 200.0 > PERIOD_NS - 1500.0:
+        parser.error(f"ten bit cycles of {cycle} ns do not fit in the sample period")
+
+    missing = [tool for tool in ("yosys", "iverilog", "vvp", "sta") if not shutil.which(tool)]
+    if missing:
+        raise BenchError(f"missing tool: {', '.join(missing)}")
+    kit = Path(os.environ.get("PDK_ROOT", "/nonexistent"))
+    liberty, models = kit / LIBERTY, kit / CELL_MODELS
+    if not liberty.exists() or not models.is_dir():
+        raise BenchError(f"standard-cell views not found under PDK_ROOT={kit}")
+
+    args.work.mkdir(parents=True, exist_ok=True)
+    (args.work / "testbench.vvp").unlink(missing_ok=True)
+    netlist = synthesise(args.work, liberty)
+    for mode in modes:
+        vcd = simulate(args.work, netlist, models, mode, codes, args)
+        sequencer, register, leakage = report_power(args.work, netlist, liberty, vcd, mode,
+                                                    args.load_ff)
+        print(f"logic_sequencer_{mode}_pj = {sequencer:.4f}")
+        print(f"logic_register_{mode}_pj = {register:.4f}")
+        print(f"logic_leakage_{mode}_pj = {leakage:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        sys.exit(f"logic_power: {error}")

@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+"""Figures of the conversion and staircase decks from the waveforms they write.
+
+Usage: post_codes.py conversion|staircase   (reads $SIGNOFF_DIR/BENCH.dat)
+"""
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from midstep.measure import (  # noqa: E402
+    MeasureError,
+    codes_on_edges,
+    edges,
+    endpoint_errors,
+    eoc_margins,
+    ideal_code,
+    read_wrdata,
+    sample_at,
+    worst_magnitude,
+)
+
+NAMES = ["sample", "eoc"] + [f"code{bit}" for bit in reversed(range(10))] + ["inp_s", "inn_s"]
+
+
+def conversions(columns, vdd, vref):
+    """Sampled input, code and conversion time of every conversion that ended in an eoc edge."""
+    time = columns["time"]
+    threshold = vdd / 2
+    bits = [columns[f"code{bit}"] for bit in reversed(range(10))]
+    eoc_times, codes = codes_on_edges(time, bits, columns["eoc"], threshold)
+    sample_falls = edges(time, columns["sample"], threshold, rising=False)
+    results = []
+    for instant, code in zip(eoc_times, codes):
+        earlier = sample_falls[sample_falls < instant]
+        if earlier.size == 0:
+            raise MeasureError(f"eoc at {instant:.3e} s follows no sampling edge")
+        sampled = earlier[-1]
+        vdiff = float(sample_at(time, columns["inp_s"] - columns["inn_s"], [sampled])[0])
+        results.append((vdiff, int(code), ideal_code(vdiff, vref), instant - sampled))
+    if not results:
+        raise MeasureError("no conversion ended")
+    return results
+
+
+def main(bench):
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vref = float(os.environ.get("SIGNOFF_VREF", "1.0"))
+    columns = read_wrdata(folder / f"{bench}.dat", NAMES)
+    results = conversions(columns, vdd, vref)
+    for index, (vdiff, code, ideal, duration) in enumerate(results, 1):
+        print(f"conversion{index}_code = {code}")
+        print(f"conversion{index}_ideal = {ideal}")
+    print(f"conversion_us = {max(r[3] for r in results) * 1e6:.4g}")
+
+    if bench == "conversion":
+        print(f"code_error_lsb = {max(abs(code - ideal) for _, code, ideal, _ in results)}")
+        return
+
+    levels = [r[0] for r in results]
+    codes = [r[1] for r in results]
+    if len(levels) != 8:
+        raise MeasureError(f"expected eight staircase conversions, found {len(levels)}")
+    errors = endpoint_errors(levels, codes)
+    print(f"code_error_lsb = {abs(worst_magnitude(errors)):.4g}")
+    margins = eoc_margins(columns["time"], columns["eoc"], columns["sample"], vdd / 2)
+    print(f"eoc_margin_us = {margins.min() * 1e6:.4g}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in ("conversion", "staircase"):
+        sys.exit(__doc__.strip())
+    try:
+        main(sys.argv[1])
+    except (MeasureError, KeyError) as error:
+        sys.exit(f"post_codes: {error}")
