@@ -10,11 +10,12 @@ midstep-sar conversion from power-up, four-step mode, three inputs at code centr
 vinp inp_s 0 pwl(0 {vref/2+d1/2} 7u {vref/2+d1/2} 7.01u {vref/2+d2/2} 15u {vref/2+d2/2} 15.01u {vref/2+d3/2})
 vinn inn_s 0 pwl(0 {vref/2-d1/2} 7u {vref/2-d1/2} 7.01u {vref/2-d2/2} 15u {vref/2-d2/2} 15.01u {vref/2-d3/2})
 
-.tran 1n 21.8u
+.tran 5n 21.8u
 .meas tran topp_min min v(xadc.topp) from=1u to=21.8u
 .meas tran topn_min min v(xadc.topn) from=1u to=21.8u
 .meas tran top_min_v param='min(topp_min, topn_min)'
-.meas tran t_first trig v(xadc.run) val={vdd/2} rise=1 targ v(xadc.ready) val={vdd/2} rise=1
+* first conversion after power-up; run also pulses while reset is released before the first sample
+.meas tran t_first trig v(xadc.run) val={vdd/2} rise=1 td=2.4u targ v(xadc.ready) val={vdd/2} rise=1 td=2.4u
 .meas tran first_decision_ns param='t_first*1e9'
 
 .control

@@ -1,6 +1,8 @@
-comparator offset against common mode, ramped both ways
+comparator offset against common mode, found by a servo on the differential input
 
-.param period=120n reset=40n
+.param period=100n reset=30n
+.param cycles=10
+.param first={2*period}
 
 * supplies
 vdd vdd_src 0 {vdd}
@@ -17,10 +19,28 @@ rclk clk_src clk 50
 ven en_src 0 {vdd}
 ren en_src en 50
 
-* inputs, each run reshapes the differential sources into a ramp up and down
-vcm cm 0 {vref/2}
-vdifp inp_src cm pwl(0 0.5m 1 0.5m)
-vdifn inn_src cm pwl(0 -0.5m 1 -0.5m)
+* common mode, vref/2 for the decision time, then vref/2 down to vref/32 for ten cycles each
+* each level changes 5 ns into a reset phase, after the last servo step of the level before
+.param t4={first+cycles*period+5n} t8={first+2*cycles*period+5n}
+.param t16={first+3*cycles*period+5n} t32={first+4*cycles*period+5n}
+vcm cm 0 pwl(0 {vref/2} {t4} {vref/2} {t4+1n} {vref/4} {t8} {vref/4} {t8+1n} {vref/8}
++ {t16} {vref/8} {t16+1n} {vref/16} {t32} {vref/16} {t32+1n} {vref/32})
+
+* servo
+* after each decision a 2 ns strobe, 8 ns before the reset, moves the differential input one step
+* towards the trip point, so the comparator sees a step of charge and never a ramp
+* the step halves from 64 mV to 0.25 mV over nine cycles of a level and stays at 0.25 mV for the tenth,
+* which covers trip points within 128 mV of the start and leaves the last two inputs on either side
+vstrobe strobe 0 pulse(0 1 {first+period-10n} 0.2n 0.2n 1.8n {period})
+bstep step 0 v=(time < {first}) ? 0 : 64m/pow(2, min(floor((time-{first})/{period}) - {cycles}*floor((time-{first})/({cycles}*{period})), 8))
+bservo 0 servo i=1p*v(step)*v(strobe)/2n*((v(outn) > v(th) ? 1 : 0) - (v(outp) > v(th) ? 1 : 0))
+cservo servo 0 1p
+rservo servo start 1t
+vstart start 0 1m
+
+* inputs through 50 ohm, 1 mV above the common mode on inp for the decision time
+bdifp inp_src 0 v=v(cm) + v(servo)/2
+bdifn inn_src 0 v=v(cm) - v(servo)/2
 rinp inp_src inp 50
 rinn inn_src inn 50
 
@@ -32,71 +52,34 @@ cbridge_ready ready vss 2f
 
 .control
 set num_threads=1
-save clk outp outn ready inp_src inn_src th cm
+save clk ready servo th
+
+* steps stay under 1 ns because larger gear steps hold a balanced latch in place
+tran 1n 5200n 0 0.8n
+let th = v(th)[0]
+set th = "$&th"
 
 * decision time at vref/2 and +1 mV, second cycle
-tran 1n 240n 0 0.8n
-let th = v(th)[0]
-let vref = 2*v(cm)[0]
-set th = "$&th"
-set vref = "$&vref"
-meas tran clk_fall when v(clk)=$th fall=1 from=150n to=170n
-meas tran ready_rise when v(ready)=$th rise=1 from=160n to=240n
+meas tran clk_fall when v(clk)=$th fall=1 from=120n to=140n
+meas tran ready_rise when v(ready)=$th rise=1 from=130n to=200n
 let decide = (ready_rise - clk_fall)*1e9
 echo "decide_ns = $&decide"
 
-* the ramp at vref/2 is wide, and each lower common mode ramps across 6 mV either side of the one before
-* cpu time follows the clock cycles simulated, so the windows are kept narrow
-* steps stay under 1 ns because larger gear steps hold a balanced latch in place (0.8 ns also avoids
-* a timestep failure seen with seed 1)
-* trip points are read at the clock edge of the deciding cycle, and the falling ramp starts a quarter step
-* higher, so that its samples fall between those of the rising ramp and halve the quantization
-set center = 0
+* the trip point lies between the input of the last cycle of a level and the input it leaves behind
+let level = 0
 set worst = 0
 foreach div 2 4 8 16 32
-  if $div = 2
-    let half_width = 12m
-    let cycles = 8
-  else
-    let half_width = 6m
-    let cycles = 4
-  end
-  let period = 120n
-  let level = $vref/$div
-  let low = ($center - half_width)/2
-  let high = ($center + half_width)/2
-  let shift = half_width/cycles/4
-  let ramp = cycles*period
-  let top = period + ramp
-  let jump = top + 1n
-  let total = top + ramp
-  set period = "$&period"
-  set top = "$&top"
-  set total = "$&total"
-  alter @vcm[dc] = $&level
-  let high_shift = high + shift
-  let low_shift = low + shift
-  alter @vdifp[pwl] = [ 0 $&low $&period $&low $&top $&high $&jump $&high_shift $&total $&low_shift ]
-  let low = -low
-  let high = -high
-  let high_shift = -high_shift
-  let low_shift = -low_shift
-  alter @vdifn[pwl] = [ 0 $&low $&period $&low $&top $&high $&jump $&high_shift $&total $&low_shift ]
-  tran 1n $total 0 0.8n
-  let dif = v(inp_src) - v(inn_src)
-  meas tran up when v(outp)=$th rise=1 from=$period to=$top
-  meas tran down when v(outn)=$th rise=1 from=$top to=$total
-  let up_edge = floor(up/$period)*$period + 41n
-  let down_edge = floor(down/$period)*$period + 41n
-  meas tran up_dif find dif at=$&up_edge
-  meas tran down_dif find dif at=$&down_edge
-  let offset = (up_dif + down_dif)/2*1e3
+  let last = (2 + 10*level + 9)*100n
+  let held = last + 50n
+  let left = last + 96n
+  meas tran before find v(servo) at=$&held
+  meas tran after find v(servo) at=$&left
+  let offset = (before + after)/2*1e3
   echo "offset_cm{$div}_mv = $&offset"
-  let center = offset*1e-3
-  set center = "$&center"
   if abs(offset) > abs($worst)
     set worst = "$&offset"
   end
+  let level = level + 1
 end
 echo "offset_mv = $worst"
 quit

@@ -1,5 +1,7 @@
-# Offset bench time steps
+# Offset bench time steps and search
 
 With the default maximum step equal to the print step (10 ns), no trip point was found at vref/16 and vref/32 even for inputs of 5 mV. The comparator sat at a balanced point with both latch nodes near 0.3 V for the whole evaluation phase. Gear integration with steps several times the latch's regeneration time constant damps the unstable mode, so the simulator held a latch that would have resolved. The bench limits the step to 0.8 ns. The limit was first 1 ns, and seed 1 then stopped with a timestep too small at node vdda, which 0.8 ns avoided.
 
-The cost is close to 0.26 s of CPU a clock cycle, most of it in the clock edges and the decision. The bench therefore ramps 8 cycles each way at vref/2 and 4 cycles each way at the other common modes, each window centred on the previous result, and a run takes about 15 s of CPU at typ.
+The cost is about 0.3 s of CPU a clock cycle, so the bench first ramped the differential input across a narrow window at each common mode, centred on the result of the level before. With the single-stage comparator the offset moved by more than the 6 mV half-width between adjacent levels, so at vref/16 and below 2 of 8 seeds at typ and 7 of 8 at fast gave no trip point, and a failed measure left those figures empty.
+
+The bench now finds each trip point with a servo in one transient. A 2 ns strobe near the end of every evaluation phase moves the differential input one step towards the trip point, down when outp is high and up when outn is high. At each common mode the step halves from 64 mV to 0.25 mV over nine cycles and stays at 0.25 mV for a tenth, so any trip point within 128 mV of the starting point is reached, and the input of the last cycle and the input it leaves behind lie on either side of it. Their mean is the figure, within 0.13 mV. Each level starts from the result of the one before, and no measure can fail because the figures are read at fixed times. Two cycles at vref/2 and 1 mV come first for decide_ns. The clock period is 100 ns with 30 ns of reset, and a run of 52 cycles takes about 15 s of CPU at typ and 17 s at the slow corner.
