@@ -33,7 +33,7 @@ vcm cm 0 pwl(0 {vref/2} {t4} {vref/2} {t4+1n} {vref/4} {t8} {vref/4} {t8+1n} {vr
 * which covers trip points within 128 mV of the start and leaves the last two inputs on either side
 vstrobe strobe 0 pulse(0 1 {first+period-10n} 0.2n 0.2n 1.8n {period})
 bstep step 0 v=(time < {first}) ? 0 : 64m/pow(2, min(floor((time-{first})/{period}) - {cycles}*floor((time-{first})/({cycles}*{period})), 8))
-bservo 0 servo i=1p*v(step)*v(strobe)/2n*((v(outn) > v(th) ? 1 : 0) - (v(outp) > v(th) ? 1 : 0))
+bservo 0 servo i=1p*v(step)*v(strobe)/2n*(v(outn) - v(outp))/{vdd}
 cservo servo 0 1p
 rservo servo start 1t
 vstart start 0 1m
@@ -55,6 +55,8 @@ set num_threads=1
 save clk ready servo th
 
 * steps stay under 1 ns because larger gear steps hold a balanced latch in place
+* the tighter tolerances stop rare timestep failures at a decision, where the latch runs on well under 1 uA
+option vntol=1e-7 abstol=1e-13
 tran 1n 5200n 0 0.8n
 let th = v(th)[0]
 set th = "$&th"
@@ -64,6 +66,12 @@ meas tran clk_fall when v(clk)=$th fall=1 from=120n to=140n
 meas tran ready_rise when v(ready)=$th rise=1 from=130n to=200n
 let decide = (ready_rise - clk_fall)*1e9
 echo "decide_ns = $&decide"
+
+* an aborted transient would leave older values in the measures below
+let finish = time[length(time) - 1]
+if finish < 5.19e-6
+  quit
+end
 
 * the trip point lies between the input of the last cycle of a level and the input it leaves behind
 let level = 0

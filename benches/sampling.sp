@@ -48,25 +48,21 @@ rtap1q v1q_s v1q 1k
 .meas tran lag2 trig v(inp_s) val=0.5 rise=1 targ v(xdacp.b256) val=0.5 rise=1
 .meas tran lag3 trig v(inp_s) val=0.7 rise=1 targ v(xdacp.b256) val=0.7 rise=1
 .meas tran lag4 trig v(inp_s) val=0.9 rise=1 targ v(xdacp.b256) val=0.9 rise=1
-.meas tran boost_over_input find par('v(boostp)-v(inp)') at={1.5u+0.45/slope}
+* lag in ns at each level and its spread, which the model takes as the tracking error
+.meas tran lag_0p1_ns param='lag0*1e9'
+.meas tran lag_0p3_ns param='lag1*1e9'
+.meas tran lag_0p5_ns param='lag2*1e9'
+.meas tran lag_0p7_ns param='lag3*1e9'
+.meas tran lag_0p9_ns param='lag4*1e9'
+.meas tran lag_spread_ns param='(max(max(max(lag0,lag1),max(lag2,lag3)),lag4)-min(min(min(lag0,lag1),min(lag2,lag3)),lag4))*1e9'
+.meas tran boost_mid find v(boostp) at={1.5u+0.45/slope}
+.meas tran input_mid find v(inp) at={1.5u+0.45/slope}
+.meas tran boost_over_input param='boost_mid-input_mid'
 
 .control
 set num_threads=1
 save v(inp_s) v(inp) v(xdacp.b256) v(boostp)
 run
-let lag = vector(5)
-let lag[0] = lag0*1e9
-let lag[1] = lag1*1e9
-let lag[2] = lag2*1e9
-let lag[3] = lag3*1e9
-let lag[4] = lag4*1e9
-let spread = vecmax(lag) - vecmin(lag)
-echo "lag_0p1_ns = $&lag[0]"
-echo "lag_0p3_ns = $&lag[1]"
-echo "lag_0p5_ns = $&lag[2]"
-echo "lag_0p7_ns = $&lag[3]"
-echo "lag_0p9_ns = $&lag[4]"
-echo "lag_spread_ns = $&spread"
 quit
 .endc
 .end

@@ -4,8 +4,8 @@
 xen_p en_n en vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xen_n en_n en vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
-* clock inverter for the latch reset
-xclk_p clk_n clk vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* clock inverter
+xclk_p clk_n clk vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ drives four small reset gates
 xclk_n clk_n clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * tail bias
@@ -18,27 +18,31 @@ xbias_res bias vss vss rhigh w=0.5u l=50u b=9 $ about 1.5 Mohm, 0.45 uA at typ
 xtail_sw tail_src clk vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ open in reset
 xtail_cs tail bias tail_src vdda sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ eight times the bias, near 4 uA
 
-* integration stage, input pair in its own n-well on the tail
+* integrator
+* the drains carry no latch, so they only have to stay saturated up to the threshold of the latch inputs,
+* which lies below the pair's own threshold even with the gates near 0 V
 xin_p drain_p inp tail tail sg13_lv_pmos w=6u l=0.4u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ 2.0 mV pair sigma, weak inversion at 2 uA a side
 xin_n drain_n inn tail tail sg13_lv_pmos w=6u l=0.4u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xrst_dp drain_p clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrst_dp drain_p clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ small, clears the drains within the reset
 xrst_dn drain_n clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
-* latch stage, fired by the integrator outputs through nmos inputs
-xlat_ip cross_p drain_p vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ long channel has the lower threshold, so it fires while the pair is still saturated
+* latch, enabled by the rising integrator outputs
+xlat_ip cross_p drain_p vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ the longer channel has the lower threshold here
 xlat_in cross_n drain_n vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xlat_np latch_p latch_n cross_p vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xlat_np latch_p latch_n cross_p vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ divided by the integrator gain
 xlat_nn latch_n latch_p cross_n vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xlat_pp latch_p latch_n vdda vdda sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xlat_pp latch_p latch_n vdda vdda sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ fires last
 xlat_pn latch_n latch_p vdda vdda sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* latch reset to vdda
 xrst_lp latch_p clk_n vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xrst_ln latch_n clk_n vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xrst_cp cross_p clk_n vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrst_cp cross_p clk_n vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ clears the previous decision from the inner nodes
 xrst_cn cross_n clk_n vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * output inverters
-* latch_n falls when inp is above inn, and both latch nodes sit high in reset
-xbuf_pp outp latch_n vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* latch_n falls when inp is above inn, and both latch nodes sit high in reset, so both outputs are low
+xbuf_pp outp latch_n vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ drives the ready detector and the logic
 xbuf_pn outp latch_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xbuf_np outn latch_p vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xbuf_nn outn latch_p vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
