@@ -56,7 +56,8 @@ save clk ready servo th
 
 * steps stay under 1 ns because larger gear steps hold a balanced latch in place
 * the tighter tolerances stop rare timestep failures at a decision, where the latch runs on well under 1 uA
-option vntol=1e-7 abstol=1e-13
+* chgtol below its 1e-14 default stops the rest, at seeds whose offset leaves the latch balanced at a decision
+option vntol=1e-7 abstol=1e-13 chgtol=1e-16
 tran 1n 5200n 0 0.8n
 let th = v(th)[0]
 set th = "$&th"

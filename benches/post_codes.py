@@ -12,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from midstep.measure import (  # noqa: E402
     MeasureError,
+    code_leads,
     codes_on_edges,
     edges,
     endpoint_errors,
@@ -55,6 +56,9 @@ def main(bench):
         print(f"conversion{index}_code = {code}")
         print(f"conversion{index}_ideal = {ideal}")
     print(f"conversion_us = {max(r[3] for r in results) * 1e6:.4g}")
+    bits = [columns[f"code{bit}"] for bit in reversed(range(10))]
+    leads = code_leads(columns["time"], bits, columns["eoc"], columns["sample"], vdd / 2)
+    print(f"code_lead_ns = {leads.min() * 1e9:.4g}")
 
     if bench == "conversion":
         print(f"code_error_lsb = {max(abs(code - ideal) for _, code, ideal, _ in results)}")

@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and hand calculation. Each finding below gives the
-case that fails, its severity, the change made and the test or run that covers it. Findings 11 to 13 came
+case that fails, its severity, the change made and the test or run that checks it. Findings 11 to 13 came
 from a second reading of the plan. A run named as cover is a bench of the ``signoff run`` configuration
 unless the line says otherwise.
 
@@ -14,7 +14,7 @@ unless the line says otherwise.
      - Failing case
      - Severity
      - Fix
-     - Covered by
+     - Test or run
    * - 1
      - Tracking through transmission gates at ss, -20 C, 1.08 V: both halves below threshold near
        mid-scale (0.44 and 0.56 V a side), so 9 to 12 LSB of the previous sample remain.
@@ -87,15 +87,17 @@ unless the line says otherwise.
      - The pointer advances on the ungated quarter's falling edge while ready is low, and only the
        select flag is captured as ready rises. The low way's decode holds one term true across every
        pointer change.
-     - logic smoke test in ngspice; a gate-level check with annotated delays comes with the flow
+     - logic smoke test in ngspice, which shows the order in RTL only; the gate-level run of the routed
+       netlist with annotated delays is not built yet and stands under flow in signoff/pending
    * - 12
      - Judging the offset at one common mode lets a larger offset at the first decisions pass.
      - can hide a match failure
      - offset_mv is the signed offset of largest magnitude over the five common modes of each seed.
-     - offset bench
+     - offset bench, row match with 40 seeds at each corner
    * - 13
      - Code and eoc changed on the same edge, so a register clocked by eoc could capture a mixed code.
      - user-visible timing fault
      - code is latched as ready rises at the tenth decision and eoc rises as ready falls, about D later.
        The benches read code on the rising edge of eoc.
-     - conversion and staircase benches
+     - conversion and staircase benches; the project's row code_before_eoc (conversion bench,
+       code_lead_ns at least 20 ns at each corner)

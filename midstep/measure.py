@@ -135,6 +135,35 @@ def eoc_margins(time, eoc, sample, threshold):
     return np.asarray(margins)
 
 
+def code_leads(time, bits, eoc, sample, threshold):
+    """Time by which the code bits settle before each rising edge of eoc.
+
+    For each eoc edge, the lead is measured from the last crossing of any code bit (either
+    direction) between the falling sampling edges before and after it, so a code that moves after
+    eoc gives a negative lead. A conversion in which no bit moved gives no lead, because its code
+    equals the one before; if no conversion gives one, that is an error.
+    """
+    if len(bits) != BITS:
+        raise MeasureError(f"expected {BITS} code bits, got {len(bits)}")
+    eoc_rise = edges(time, eoc, threshold, rising=True)
+    sample_fall = edges(time, sample, threshold, rising=False)
+    crossings = np.sort(np.concatenate(
+        [edges(time, bit, threshold, rising=direction) for bit in bits for direction in (True, False)]))
+    leads = []
+    for instant in eoc_rise:
+        earlier = sample_fall[sample_fall < instant]
+        if earlier.size == 0:
+            raise MeasureError(f"eoc at {instant:.3e} s follows no sampling edge")
+        later = sample_fall[sample_fall > instant]
+        stop = later[0] if later.size else np.inf
+        moved = crossings[(crossings > earlier[-1]) & (crossings < stop)]
+        if moved.size:
+            leads.append(instant - moved[-1])
+    if not leads:
+        raise MeasureError("no code bit moved before any end of conversion")
+    return np.asarray(leads)
+
+
 def read_wrdata(path, names):
     """Columns of an ngspice wrdata file written with the given vector names, as a dict.
 

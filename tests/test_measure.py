@@ -4,6 +4,7 @@ import pytest
 from midstep.measure import (
     MeasureError,
     code_centre,
+    code_leads,
     codes_on_edges,
     endpoint_errors,
     energy_per_period,
@@ -117,6 +118,46 @@ def test_codes_read_on_eoc_edge_not_later():
     instants, codes = codes_on_edges(time, bits, eoc, 0.6)
     assert codes.tolist() == [511]
     assert instants[0] == pytest.approx(2e-6, abs=2e-9)
+
+
+def code_bits(time, changes, first=0):
+    """Ten bit waveforms that start at code first and take each (instant, code) in turn."""
+    codes = np.full(time.shape, first)
+    for instant, code in changes:
+        codes = np.where(time > instant, code, codes)
+    return [((codes >> (9 - position)) & 1) * 1.2 for position in range(10)]
+
+
+def test_code_lead_from_last_bit_change_both_orders():
+    time = np.linspace(0, 16e-6, 16001)
+    sample = square(time, 8e-6, 1.5e-6)
+    for first, second in ((100e-9, 30e-9), (30e-9, 100e-9)):
+        eoc = np.where(((time > 4e-6) & (time < 8e-6)) | (time > 12e-6), 1.2, 0.0)
+        # 511 to 512 moves every bit; a lone LSB moves 50 ns earlier and must not count
+        bits = code_bits(time, [(4e-6 - first - 50e-9, 510), (4e-6 - first, 511),
+                                (12e-6 - second, 512)], first=0)
+        leads = code_leads(time, bits, eoc, sample, 0.6)
+        assert leads.tolist() == pytest.approx([first, second], abs=2e-9)
+        assert leads.min() == pytest.approx(30e-9, abs=2e-9)
+
+
+def test_code_lead_is_negative_when_code_moves_after_eoc():
+    time = np.linspace(0, 8e-6, 8001)
+    sample = square(time, 8e-6, 1.5e-6)
+    eoc = np.where((time > 4e-6) & (time < 8e-6), 1.2, 0.0)
+    bits = code_bits(time, [(3.9e-6, 300), (4.02e-6, 700)])
+    leads = code_leads(time, bits, eoc, sample, 0.6)
+    assert leads.tolist() == pytest.approx([-20e-9], abs=2e-9)
+
+
+def test_code_lead_needs_a_moving_code():
+    time = np.linspace(0, 8e-6, 8001)
+    sample = square(time, 8e-6, 1.5e-6)
+    eoc = np.where((time > 4e-6) & (time < 8e-6), 1.2, 0.0)
+    with pytest.raises(MeasureError, match="no code bit moved"):
+        code_leads(time, code_bits(time, [], first=300), eoc, sample, 0.6)
+    with pytest.raises(MeasureError, match="10 code bits"):
+        code_leads(time, code_bits(time, [])[:9], eoc, sample, 0.6)
 
 
 def test_codes_need_ten_bits():

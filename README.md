@@ -30,12 +30,65 @@ Verilator. The datasheet is `doc/datasheet.rst`.
 Every figure comes from the transistors of the whole schematic (no layout is drawn yet) in ngspice, in
 the run named beside it. `signoff sim` is the project's sign-off command run on one bench and corner.
 
-RESULTS_TABLE
+Rows of the specification, four-step mode. A figure in the column of a corner was printed by
+`signoff sim signoff/midstep_sar.toml BENCH --corner CORNER`, with the bench that its row names, on the
+netlists of this commit.
+
+| Row | Limit | Bench | typ | slow | fast |
+|---|---|---|---|---|---|
+| function_typical, code error of one conversion | at most 2 LSB | conversion | 0 LSB | | |
+| function, code error of one conversion | at most 2 LSB | conversion | 0 LSB | 0 LSB | 0 LSB |
+| convert, staircase error from the endpoint line | at most 2 LSB | staircase | 0 LSB | 0 LSB | 0 LSB |
+| finish_in_time, end-of-conversion margin | at least 1 us | staircase | 4.51 us | 3.52 us | 4.90 us |
+| save_energy, saving against one-step | at least 15 % | energy | 28.99 % | | |
+| save_energy_stretch | at least 25 % | energy | 28.99 % | | |
+| sip_power, total power at 125 kS/s | at most 10 uW | energy | 7.00 uW | | |
+| match, comparator offset sigma, 40 seeds | at most 6 mV | offset | 2.23 mV | 2.19 mV | 2.53 mV |
+| generator_settle, worst tap error from empty tanks | at most 1 % | generator | 0.150 % | 0.172 % | 0.602 % |
+| code_before_eoc (the project's own row), code settled before eoc rises | at least 20 ns | conversion | 96.3 ns | 143.8 ns | 78.1 ns |
+| resolve, resolve_stretch, agree | | model | not built | not built | not built |
+| logic_bench, logic_reset, flow_routed, flow_setup, flow_hold | | | not built | | |
+
+Other figures of the same runs:
+
+| Figure | Bench | typ | slow | fast |
+|---|---|---|---|---|
+| conversion time, sample falling to eoc, longest of three | conversion | 1.993 us | 2.991 us | 1.600 us |
+| time from run to the first decision | conversion | 103.8 ns | 153.8 ns | 85.0 ns |
+| lowest top-plate voltage | conversion | -41 mV | -31 mV | -48 mV |
+| bit cycle, comparator loop alone | loop | 198.1 ns | 298.3 ns | 158.5 ns |
+| quarter (D/2) | loop | 47.2 ns | 70.6 ns | 37.7 ns |
+| input way lag, 0.1 V to 0.9 V input | sampling | 63.0 to 67.3 ns | 72.0 to 81.6 ns | 56.5 to 59.8 ns |
+| bootstrap gate drive above the input at mid-scale | sampling | 1.07 V | 0.97 V | 1.14 V |
+| comparator decision at vref/2 and 1 mV, range over seeds | offset | 9.1 to 10.7 ns | 13.1 to 14.8 ns | 6.6 to 7.6 ns |
+| generator tap error just before the next sample, after 4.5 us idle | generator | 0.184 % | 0.172 % | 2.85 % |
+
+Energy per conversion at typ, over the same eight levels in both modes (run `signoff sim
+signoff/midstep_sar.toml energy --corner typ`; the logic parts are OpenSTA report_power estimates on
+the kit's typical Liberty):
+
+| Part | four-step | one-step |
+|---|---|---|
+| vref | 15.99 pJ | 27.17 pJ |
+| vddd transistors (bottom-switch and generator drivers) | 1.97 pJ | 0.21 pJ |
+| sequencer instances | 1.90 pJ | 0.60 pJ |
+| counted for the saving | 19.86 pJ | 27.97 pJ |
+| vdda (comparator, ready detector, delay line, sampling switch) | 8.19 pJ | 8.22 pJ |
+| SAR register instances | 27.59 pJ | 27.51 pJ |
+| logic leakage | 0.35 pJ | 0.35 pJ |
+| total | 55.99 pJ, 7.00 uW | |
+
+Everything that is not met or not built yet is listed in `signoff/pending`. The SAR register's
+27.6 pJ is OpenSTA's report_power figure, which holds about 12 pJ of a double-counted clock-pin group
+of the kit's flip-flop (design note "Control logic: flip-flop clock energy in OpenSTA"); the plan budgets 7 pJ for it.
+
+One conversion takes about 75 s of CPU on one thread at typ: the conversion bench, three sample periods
+of 8 us from power-up, took 226 s of user time in one single-threaded ngspice process.
 
 ## Getting started
 
 On a fresh machine with the tools listed below, this runs one conversion bench at the typical corner
-(three conversions from power-up, about 9 minutes on one core):
+(three conversions from power-up, about 4 minutes on one core):
 
 ```
 make conversion
@@ -67,4 +120,4 @@ that everything that failed is listed in `signoff/pending`, with its reason.
 | `midstep/` | measurement code (codes, endpoint fit, energy, end-of-conversion margin) |
 | `tests/` | pytest tests, with their own inputs in `tests/cases/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | datasheet, design review table and design notes |
+| `doc/` | datasheet with its figures and the script that draws them from run folders (needs matplotlib), design review table and design notes |

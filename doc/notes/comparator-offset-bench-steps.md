@@ -5,3 +5,10 @@ With the default maximum step equal to the print step (10 ns), no trip point was
 The cost is about 0.3 s of CPU a clock cycle, so the bench first ramped the differential input across a narrow window at each common mode, centred on the result of the level before. With the single-stage comparator the offset moved by more than the 6 mV half-width between adjacent levels, so at vref/16 and below 2 of 8 seeds at typ and 7 of 8 at fast gave no trip point, and a failed measure left those figures empty.
 
 The bench now finds each trip point with a servo in one transient. A 2 ns strobe near the end of every evaluation phase moves the differential input one step towards the trip point, down when outp is high and up when outn is high. At each common mode the step halves from 64 mV to 0.25 mV over nine cycles and stays at 0.25 mV for a tenth, so any trip point within 128 mV of the starting point is reached, and the input of the last cycle and the input it leaves behind lie on either side of it. Their mean is the figure, within 0.13 mV. Each level starts from the result of the one before, and no measure can fail because the figures are read at fixed times. Two cycles at vref/2 and 1 mV come first for decide_ns. The clock period is 100 ns with 30 ns of reset, and a run of 52 cycles takes about 15 s of CPU at typ and 17 s at the slow corner.
+
+With 40 seeds at typ (run `signoff sim signoff/midstep_sar.toml offset --corner typ`), seeds 36 and 38
+still stopped with a timestep too small at node vdda, at 139 ns and 239 ns, both 9 ns after a clock
+edge, where each seed's offset left the latch almost balanced. A shorter maximum step (0.5 ns) moved
+the failure of seed 38 to a later decision, and rshunt=1e12 still left 3 of 40 seeds failing. chgtol
+at 1e-16, below its 1e-14 default, let all 40 seeds run, and their offsets lie within 0.31 mV of the
+38 that had run before, which is the servo's resolution and a slightly different path through it.
