@@ -84,6 +84,8 @@ of the kit's flip-flop (design note "Control logic: flip-flop clock energy in Op
 
 One conversion takes about 75 s of CPU on one thread at typ: the conversion bench, three sample periods
 of 8 us from power-up, took 226 s of user time in one single-threaded ngspice process.
+The whole of `.ci/run` on a clean clone took 15 min 50 s of wall time and 105 min of CPU on eight
+cores, against the plan's aim of 30 minutes.
 
 ## Getting started
 
