@@ -3,6 +3,9 @@ comparator offset against common mode, found by a servo on the differential inpu
 .param period=100n reset=30n
 .param cycles=10
 .param first={2*period}
+.csparam period={period}
+.csparam cycles={cycles}
+.csparam first={first}
 
 * supplies
 vdd vdd_src 0 {vdd}
@@ -58,7 +61,9 @@ save clk ready servo th
 * the tighter tolerances stop rare timestep failures at a decision, where the latch runs on well under 1 uA
 * chgtol below its 1e-14 default stops the rest, at seeds whose offset leaves the latch balanced at a decision
 option vntol=1e-7 abstol=1e-13 chgtol=1e-16
-tran 1n 5200n 0 0.8n
+* two cycles at vref/2, then ten cycles at each of the five common modes
+let stop = first + 5*cycles*period
+tran 1n $&stop 0 0.8n
 let th = v(th)[0]
 set th = "$&th"
 
@@ -70,7 +75,7 @@ echo "decide_ns = $&decide"
 
 * an aborted transient would leave older values in the measures below
 let finish = time[length(time) - 1]
-if finish < 5.19e-6
+if finish < stop - 10n
   quit
 end
 
@@ -78,9 +83,9 @@ end
 let level = 0
 set worst = 0
 foreach div 2 4 8 16 32
-  let last = (2 + 10*level + 9)*100n
-  let held = last + 50n
-  let left = last + 96n
+  let last = first + (cycles*level + cycles - 1)*period
+  let held = last + period/2
+  let left = last + period - 4n
   meas tran before find v(servo) at=$&held
   meas tran after find v(servo) at=$&left
   let offset = (before + after)/2*1e3

@@ -23,14 +23,16 @@ from midstep.measure import (  # noqa: E402
     worst_magnitude,
 )
 
-NAMES = ["sample", "eoc"] + [f"code{bit}" for bit in reversed(range(10))] + ["inp_s", "inn_s"]
+# code bits MSB first
+CODE_NAMES = [f"code{bit}" for bit in reversed(range(10))]
+NAMES = ["sample", "eoc"] + CODE_NAMES + ["inp_s", "inn_s"]
 
 
 def conversions(columns, vdd, vref):
     """Sampled input, code and conversion time of every conversion that ended in an eoc edge."""
     time = columns["time"]
     threshold = vdd / 2
-    bits = [columns[f"code{bit}"] for bit in reversed(range(10))]
+    bits = [columns[name] for name in CODE_NAMES]
     eoc_times, codes = codes_on_edges(time, bits, columns["eoc"], threshold)
     sample_falls = edges(time, columns["sample"], threshold, rising=False)
     results = []
@@ -56,7 +58,7 @@ def main(bench):
         print(f"conversion{index}_code = {code}")
         print(f"conversion{index}_ideal = {ideal}")
     print(f"conversion_us = {max(r[3] for r in results) * 1e6:.4g}")
-    bits = [columns[f"code{bit}"] for bit in reversed(range(10))]
+    bits = [columns[name] for name in CODE_NAMES]
     leads = code_leads(columns["time"], bits, columns["eoc"], columns["sample"], vdd / 2)
     print(f"code_lead_ns = {leads.min() * 1e9:.4g}")
 
