@@ -11,7 +11,7 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from midstep.measure import MeasureError  # noqa: E402
+from midstep.measure import MeasureError, edges  # noqa: E402
 from midstep.stress import mosfets, nodes_of, rail_excursions, read_netlist, read_table, under  # noqa: E402
 
 # end of the first tracking phase of benches/adc_frame.spice
@@ -35,6 +35,7 @@ def main(data):
     if kept.sum() < 2 or time[0] > START:
         raise MeasureError(f"{data} does not cover {START} s onwards")
     time, voltages = time[kept], {node: values[kept] for node, values in voltages.items()}
+    hold_timing(time, voltages)
     for block, instances, supply, others in BLOCKS:
         nodes = [node for node in nodes_of(under(devices, instances)) if node != supply and node not in others]
         excursions = rail_excursions(nodes, time, voltages, supply)
@@ -44,6 +45,35 @@ def main(data):
         print(f"{block}_below_vss_mv = {excursions[below][2] * 1e3:.4g}")
         print(f"{block}: {len(nodes)} nodes, highest above {supply} {above} "
               f"(peak {excursions[above][1] * 1e3:.4g} mV), lowest {below} (peak {excursions[below][3] * 1e3:.4g} mV)")
+
+
+def hold_timing(time, voltages):
+    """Delays from sample falling to both boost buses below 0.1 V and to hold rising, in ns.
+
+    The first sampling edge after START is taken, at half of vdda on sample and hold.
+    """
+    for node in ("sample", "vdda", "xadc.hold", "xadc.boostp", "xadc.boostn"):
+        if node not in voltages:
+            raise MeasureError(f"node {node} is not in the record")
+    half = voltages["vdda"][0] / 2
+    falls = edges(time, voltages["sample"], half, rising=False)
+    if falls.size == 0:
+        raise MeasureError("sample does not fall in the record")
+    start = falls[0]
+    holds = edges(time, voltages["xadc.hold"], half)
+    holds = holds[holds > start]
+    if holds.size == 0:
+        raise MeasureError("hold does not rise after sample falls")
+    buses = []
+    for node in ("xadc.boostp", "xadc.boostn"):
+        low = edges(time, voltages[node], 0.1, rising=False)
+        low = low[low > start]
+        if low.size == 0:
+            raise MeasureError(f"{node} does not fall below 0.1 V after sample falls")
+        buses.append(low[0])
+    print(f"boost_low_after_sample_ns = {(max(buses) - start) * 1e9:.4g}")
+    print(f"hold_after_sample_ns = {(holds[0] - start) * 1e9:.4g}")
+    print(f"hold_after_boost_ns = {(holds[0] - max(buses)) * 1e9:.4g}")
 
 
 if __name__ == "__main__":

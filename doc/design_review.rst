@@ -175,6 +175,9 @@ shortest run that shows them.
        inverters on their slow ramps, and the comparator's bias, during the conversion, with 0.22 uA
        of idle current.
      - degrades power at fast
-     - Each weak pull-down is a stack of 0.15 by 0.13 um and 0.15 by 0.3 um, as strong and leaking
-       0.3 nA. The delay line's through current is left, because it sets the loop's timing.
+     - Each weak pull-down is a switching device of 0.15 by 0.13 um above an always-on 0.15 by 0.3 um
+       device whose gate is on vddd, as strong and leaking about 0.5 nA. A first stack of two switching
+       devices left its middle node floating, kicked 0.29 V below vss at slow. The delay line's through
+       current is left, because it sets the loop's timing. The fast energy bench then gave 4.47 pJ of
+       vddd in four-step and 1.38 pJ in one-step mode.
      - energy bench at every corner, recorded in the datasheet
