@@ -18,9 +18,9 @@ vinn inn_s 0 pwl(0 0 0.2u {vref/2-d1/2} 7u {vref/2-d1/2} 7.01u {vref/2-d2/2})
 
 .control
 set num_threads=1
-save v(sample) v(eoc) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(inp_s) v(inn_s) v(xadc.topp) v(xadc.topn) 
+save v(sample) v(eoc) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(inp_s) v(inn_s) v(rst_n) v(one_step) v(xadc.hold) v(xadc.ready) v(xadc.quarter) v(xadc.outp) v(xadc.topp) v(xadc.topn) 
 run
-wrdata conversion.dat v(sample) v(eoc) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(inp_s) v(inn_s)
+wrdata conversion.dat v(sample) v(eoc) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(inp_s) v(inn_s) v(rst_n) v(one_step) v(xadc.hold) v(xadc.ready) v(xadc.quarter) v(xadc.outp)
 quit
 .endc
 .end

@@ -5,6 +5,7 @@ Usage: post_codes.py conversion|staircase   (reads $SIGNOFF_DIR/BENCH.dat)
 """
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -15,6 +16,7 @@ from midstep.measure import (  # noqa: E402
     code_leads,
     codes_on_edges,
     cosim_ahead,
+    bridge_events,
     cosim_ahead_unexplained,
     edges,
     endpoint_errors,
@@ -27,9 +29,26 @@ from midstep.measure import (  # noqa: E402
 
 # code bits MSB first
 CODE_NAMES = [f"code{bit}" for bit in reversed(range(10))]
-NAMES = ["sample", "eoc"] + CODE_NAMES + ["inp_s", "inn_s"]
-# hold rises within about 8 ns of the falling sampling edge at the slow corner
-HOLD_WINDOW = 20e-9
+# the logic's inputs, through the adc_bridge instance of the top level
+LOGIC_INPUTS = ["rst_n", "one_step", "sample", "xadc.hold", "xadc.ready", "xadc.quarter", "xadc.outp"]
+NAMES = ["sample", "eoc"] + CODE_NAMES + ["inp_s", "inn_s"] + [name for name in LOGIC_INPUTS if name != "sample"]
+
+
+UNITS = {"": 1.0, "s": 1.0, "n": 1e-9, "ns": 1e-9, "p": 1e-12, "ps": 1e-12}
+
+
+def bridge_delays(deck):
+    """Rise and fall delay of the logic's input bridge (.model logic_in adc_bridge) in the deck, in s."""
+    for line in deck.splitlines():
+        if re.match(r"\s*\.model\s+logic_in\s+adc_bridge\b", line, re.I):
+            delays = {}
+            for key in ("rise_delay", "fall_delay"):
+                found = re.search(key + r"\s*=\s*([\d.]+(?:e[-+]?\d+)?)([a-z]*)", line, re.I)
+                if not found or found.group(2).lower() not in UNITS:
+                    raise MeasureError(f"the logic_in bridge gives no readable {key}")
+                delays[key] = float(found.group(1)) * UNITS[found.group(2).lower()]
+            return delays["rise_delay"], delays["fall_delay"]
+    raise MeasureError("the deck has no .model logic_in adc_bridge")
 
 
 def conversions(columns, vdd, vref):
@@ -69,9 +88,12 @@ def main(bench):
     reports = cosim_ahead((folder / "run.log").read_text())
     lead = max((logic - analog for analog, logic in reports), default=0.0)
     print(f"cosim_ahead_ns = {lead * 1e9:.4g}")
-    unexplained = cosim_ahead_unexplained(reports, columns["sample"], columns["time"], vdd / 2, HOLD_WINDOW)
+    rise_delay, fall_delay = bridge_delays((folder / "run.sp").read_text())
+    events = bridge_events(columns["time"], {name: columns[name] for name in LOGIC_INPUTS}, vdd / 2,
+                           rise_delay, fall_delay)
+    unexplained = cosim_ahead_unexplained(reports, events)
     for analog, logic in unexplained:
-        print(f"logic ahead of the analog time outside a hold edge: {analog:.6e} s to {logic:.6e} s")
+        print(f"logic ahead of the analog time at no input edge of an accepted point: {analog:.6e} s to {logic:.6e} s")
     print(f"cosim_ahead_unexplained = {len(unexplained)}")
 
     if bench == "conversion":

@@ -9,10 +9,12 @@ switched-capacitor generator, which returns the charge that the arrays hand to t
 reference. The loop is self-timed by a comparator-ready detector and a current-starved delay line, and a
 SystemVerilog control block holds the SAR register and the per-capacitor step sequencers.
 
-Every figure below was simulated in ngspice on transistors. The comparator is drawn, and the offset and
-loop figures come from its extracted layout (capacitance only). The other figures were simulated before
-it was drawn, on the whole schematic with estimated wire loads. Each figure names the bench that printed
-it, run by ``signoff sim signoff/midstep_sar.toml BENCH --corner CORNER``.
+Every figure below was simulated in ngspice on transistors. The comparator and the step generator with
+its six capacitor arrays are drawn, and every bench of the whole ADC, the offset, loop and generator
+benches simulate their extracted netlists (capacitance only). The sampling switch, the arrays, the bottom
+switches, the ready detector, the delay line and the reference decoupling are schematics with estimated
+wire loads. A figure of a bench that includes one of those is marked "schematic" by the sign-off command,
+though its comparator and generator are the extracted ones. Each figure names the run that printed it.
 
 Pins
 ----
@@ -62,9 +64,11 @@ Operation
 ---------
 
 While sample is high, the top plates are held at vss and every bottom plate follows its input through its
-own NMOS input way, whose gate sits on a bootstrapped bus at the input plus about 1.07 V. As sample falls,
-the top-plate switches open first, the boost buses fall next, and hold rises about 4 ns later. The logic
-then connects every bottom plate to vref and raises run. The first decision comes one delay D after run.
+own NMOS input way, whose gate sits on a bootstrapped bus at the input plus about 1.07 V. As sample
+falls, the top-plate switches open first, which fixes the sampled charge, the boost buses fall next, and
+hold reaches vdda/2 2.3 ns after sample at typ, more than 1.3 ns after both buses are below 0.1 V at
+every corner (see Nodes against the rails). The logic then connects every bottom plate to vref and raises
+run. The first decision comes one delay D after run.
 
 Each bit cycle is ready rising, quarter rising D/2 later, the comparator reset D after ready, ready
 falling, quarter falling D/2 later, and the next evaluation D after ready fell. The capacitor that a
@@ -73,12 +77,13 @@ and to vss as quarter falls. The four smallest capacitors, and every capacitor i
 vref to vss as ready rises. The generator reconfigures on each edge of restore, which follows ready during
 the first six bit cycles in four-step mode and stays low otherwise.
 
+
 Characteristics
 ---------------
 
 The typical corner is tt, 1.2 V and 27 C; slow is ss, 1.08 V and -20 C; fast is ff, 1.32 V and 85 C,
-each with the kit's matching resistor and capacitor corners, and vref at 1.0 V. A figure was printed by
-``signoff sim signoff/midstep_sar.toml BENCH --corner CORNER`` with the bench of its line.
+each with the kit's matching resistor and capacitor corners, and vref at 1.0 V. Unless its line says
+otherwise, a figure was printed by ``signoff run signoff/midstep_sar.toml``, with the bench of its line.
 
 .. list-table::
    :header-rows: 1
@@ -106,51 +111,51 @@ each with the kit's matching resistor and capacitor corners, and vref at 1.0 V. 
      -
    * - Code error, one conversion at codes 700, 300, 512
      - four-step, through 1 kOhm
+     -      - 0
      - 0
-     - 0
-     - 0
+     - 1
      - LSB
      - conversion
    * - Code error from the endpoint line, eight levels
      - four-step, through 1 kOhm
+     -      - 0
      - 0
-     - 0
-     - 0
+     - 0.571
      - LSB
      - staircase
    * - Conversion time, sample falling to eoc
      - longest of three
-     - 1.993
-     - 2.991
-     - 1.600
+     -      - 2.038
+     - 3.056
+     - 1.634
      - us
      - conversion
    * - End-of-conversion margin before the next sample
      -
-     - 4.51
-     - 3.52
-     - 4.90
+     -      - 4.47
+     - 3.45
+     - 4.87
      - us
      - staircase
    * - First decision after run
      - from power-up
-     - 103.8
-     - 153.8
-     - 85.0
+     -      - 108.0
+     - 160.4
+     - 87.2
      - ns
      - conversion
    * - Code settled before eoc rises
      - last code bit edge to eoc, shortest of three
-     - 96.3
-     - 143.8
-     - 78.1
+     -      - 97.2
+     - 144.8
+     - 79.1
      - ns
      - conversion
    * - Lowest top-plate voltage
      -
-     - -41
+     -      - -42
      - -31
-     - -48
+     - -49
      - mV
      - conversion
    * - Bit cycle
@@ -169,110 +174,501 @@ each with the kit's matching resistor and capacitor corners, and vref at 1.0 V. 
      - loop
    * - Comparator offset sigma
      - 40 seeds, largest of five common modes a seed
-     - 2.32
+     -      - 2.32
      - 2.11
      - 3.10
      - mV
      - offset
    * - Comparator decision time
      - vref/2 common mode, 1 mV, over 40 seeds
-     - 12.4 to 14.8
+     -      - 12.4 to 14.8
      - 18.1 to 20.8
      - 8.7 to 10.4
      - ns
      - offset
    * - Input way lag
      - 0.1 to 0.9 V input
-     - 63.0 to 67.3
-     - 72.0 to 81.6
+     -      - 62.9 to 67.2
+     - 71.9 to 81.5
      - 56.5 to 59.8
      - ns
      - sampling
    * - Bootstrap gate drive above the input
      - mid-scale
-     - 1.07
+     -      - 1.07
      - 0.97
      - 1.14
      - V
      - sampling
    * - Generator tap error at the end of a conversion
      - from empty tanks, worst tap, last of four
-     - 0.150
-     - 0.172
-     - 0.602
+     -      - 0.271
+     - 0.343
+     - 0.173
      - %
      - generator
    * - Generator tap error before the next sample
      - 4.5 us idle
-     - 0.184
-     - 0.172
-     - 2.85
+     -      - 0.24
+     - 0.34
+     - 2.39
      - %
      - generator
-   * - Energy counted for the saving, four-step
-     - eight levels
-     - 19.86
-     -
-     -
-     - pJ
-     - energy
-   * - Energy counted for the saving, one-step
-     - eight levels
-     - 27.97
-     -
-     -
-     - pJ
-     - energy
-   * - Saving of four-step against one-step
-     -
-     - 28.99
-     -
-     -
-     - %
-     - energy
-   * - Total energy per conversion, four-step
-     - vref, vddd, vdda and logic
-     - 55.99
-     -
-     -
-     - pJ
-     - energy
-   * - Total power
-     - 125 kS/s, four-step
-     - 7.00
-     -
-     -
-     - uW
-     - energy
 
-The energies come from the sources of the energy bench over whole sample periods, with the tanks at
-their working levels; the logic's parts are OpenSTA report_power estimates on the kit's typical Liberty
-with the activity of a gate-level Icarus run of the same conversions. Of the 55.99 pJ, vref gives 15.99,
-the vddd transistors 1.97, vdda 8.19, the sequencer instances 1.90, the SAR register's instances 27.59
-and logic leakage 0.35. The register figure holds about 12 pJ of a clock-pin group that OpenSTA counts
-twice for the kit's flip-flop.
+The loop figures were printed by ``signoff sim signoff/midstep_sar.toml loop --corner CORNER``, which no
+row of the configuration uses. The comparator's offset sigma at each common mode, from the same 40 seeds,
+is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Common mode
+     - vref/2
+     - vref/4
+     - vref/8
+     - vref/16
+     - vref/32
+   * - typ
+     - 2.01
+     - 2.02
+     - 2.04
+     - 2.10
+     - 2.25
+   * - slow
+     - 1.98
+     - 1.99
+     - 1.97
+     - 1.99
+     - 2.04
+   * - fast
+     - 2.19
+     - 2.20
+     - 2.29
+     - 2.61
+     - 3.05
+
+The offsets are in mV. With no mismatch (``signoff sim signoff/midstep_sar.toml offset --corner typ,fast
+--samples 0``) the drawn comparator has 0.05 to 0.33 mV of
+offset at typ and 0.22 to 0.47 mV at fast over the five common modes.
+
+At fast, code 512 converts to 513, here and in the mid-scale bench of the crossings, and four of the
+eight staircase levels (64, 192, 320 and 576) read one code high, so the code error at fast is 1 LSB in
+one conversion and 0.57 LSB from the staircase's endpoint line, against the rows' 2. The
+same benches gave every code exactly on the schematic comparator with the schematic generator. The cause
+is not isolated; the drawn comparator's offset at fast and the top switches' leakage at 85 C both push the
+codes that way.
+
+The first decision after run at slow misses the plan's budget of 150 ns, because it waits one delay D of
+the delay line (about 140 ns at slow) and then the comparator at 0.55 V of common mode. No row depends on
+it. The end-of-conversion margin at slow keeps more than 3 us.
+
+Energy and power
+----------------
+
+Energy per conversion in four-step mode, over the same eight levels in both modes with the tanks at
+their working levels, integrated at the bench sources over whole sample periods. The typ column is from
+``signoff run signoff/midstep_sar.toml``, and slow and fast from ``signoff sim signoff/midstep_sar.toml
+energy --corner slow,fast``, which no row uses outside typ. The logic parts are OpenSTA report_power
+estimates on the kit's typical Liberty at every corner, because the kit gives the control logic no
+Liberty at the transistor corners here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - typ
+     - slow
+     - fast
+     - Unit
+   * - vref
+     - 16.56
+     - 18.31
+     - 15.76
+     - pJ
+   * - vddd transistors (bottom-switch and generator drivers)
+     - 2.68
+     - 2.12
+     - 4.47
+     - pJ
+   * - sequencer instances
+     - 1.90
+     - 1.89
+     - 1.90
+     - pJ
+   * - counted for the saving, four-step
+     - 21.14
+     - 22.33
+     - 22.12
+     - pJ
+   * - counted for the saving, one-step
+     - 27.96
+     - 30.42
+     - 27.25
+     - pJ
+   * - saving
+     - 24.39
+     - 26.62
+     - 18.82
+     - %
+   * - vdda (comparator, ready detector, delay line, sampling switch)
+     - 8.82
+     - 5.78
+     - 18.12
+     - pJ
+   * - SAR register instances
+     - 27.59
+     - 27.51
+     - 27.62
+     - pJ
+   * - logic leakage
+     - 0.35
+     - 0.35
+     - 0.35
+     - pJ
+   * - total, four-step
+     - 57.90
+     - 55.96
+     - 68.21
+     - pJ
+   * - total power at 125 kS/s
+     - 7.24
+     - 7.00
+     - 8.53
+     - uW
+
+The register figure holds about 12 pJ of a clock-pin group that OpenSTA counts twice for the kit's
+flip-flop. The saving of 24.4% at typ meets the row of 15% and misses the stretch goal of 25%. On the
+schematic, with estimated parasitics, it was 28.99%. The drawn generator's control wiring, its flying
+plates and its thick-oxide bootstraps raise the four-step vddd and vref parts, which the pending list
+records.
+
+At fast the vdda part is about twice the typical one. Per-device currents of a conversion run at fast and
+at typ show that most of the difference flows during the conversion, as through current of the delay
+line's long-channel tap and clock inverters on their slow ramps and as the comparator's larger bias
+current, while the idle current from vdda is about 0.22 uA. The delay line is left as it is, because it
+sets the loop's timing. The idle current from vddd came from forty weak 0.15 by 0.5 um pull-downs of the
+bottom-switch drivers, each leaking 5.5 nA at ff and 85 C. Each is now a short switching device above an
+always-on one, which leaks a tenth of that at the same strength.
 
 The generator's tap error before the next sample at fast comes from the leakage of the vhalf way's NMOS
 devices at 85 C. It sets only how much charge the first steps of the next conversion draw from vref; the
 end-of-conversion levels and the codes do not depend on it.
 
+Device voltages
+---------------
+
+The sampling and generator benches read every node of the sampling switch with the bottom switches, and of
+the generator, and ``midstep/stress.py`` gives each sg13_lv device's gate-source, gate-drain,
+drain-source, gate-bulk and junction voltage over the run, as the worst value held for at least 1 ns and
+as the raw peak. The held oxide voltage (the larger of the gate-source and gate-drain voltage) and the
+held drain-source voltage are the project's rows, at most the 1.6 V that the sg13_lv model cards give.
+The generator's two gate-line devices that carry vhalf plus vddd are the kit's thick-oxide devices, which
+carry no such figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, held (peak)
+     - typ
+     - slow
+     - fast
+     - Unit
+   * - sampling switch and bottom switches, oxide
+     - 1.251 (1.561)
+     - 1.203 (1.489)
+     - 1.322 (1.642)
+     - V
+   * - sampling switch and bottom switches, drain-source
+     - 1.200 (1.592)
+     - 1.121 (1.510)
+     - 1.320 (1.684)
+     - V
+   * - sampling switch and bottom switches, gate-bulk
+     - 1.991 (1.991)
+     - 1.897 (1.897)
+     - 2.073 (2.073)
+     - V
+   * - sampling switch and bottom switches, junction
+     - 1.991 (1.991)
+     - 1.897 (1.897)
+     - 2.073 (2.073)
+     - V
+   * - generator, oxide
+     - 1.415 (1.546)
+     - 1.394 (1.437)
+     - 1.518 (1.653)
+     - V
+   * - generator, drain-source
+     - 1.209 (1.253)
+     - 1.089 (1.157)
+     - 1.325 (1.355)
+     - V
+   * - generator, gate-bulk
+     - 1.607 (1.607)
+     - 1.492 (1.514)
+     - 1.697 (1.698)
+     - V
+   * - generator, junction
+     - 1.607 (1.607)
+     - 1.492 (1.507)
+     - 1.696 (1.697)
+     - V
+
+The gate-bulk and junction figures have no row. The SG13G2 Process Specification (Rev. 1.2), sections 2.1
+and 2.2, gives 12 V for the junction breakdowns BVNPW and BVPNW. The gates that stand highest above their
+bulk are those of the input ways and bootstrap switches on the boost bus, and the generator's switches on
+its gate lines, and each of them is high only while its channel is inverted at the level it passes, so
+the oxide carries the gate-channel voltage, which is the oxide figure above. In the extracted generator
+the devices are named by the extraction (xgenerator.x3 is a finger of the v3q switch of the third flying
+capacitor).
+
+Nodes against the rails
+-----------------------
+
+The other blocks have no node outside their rails in operation. The rails bench of the crossings
+configuration runs the whole ADC from power-up through one conversion and into the second sampling
+phase with every node saved, and ``benches/post_rails.py`` gives, for every node of the comparator, the
+ready detector, the delay line and the bottom switches, how far it goes above its block's supply or
+below vss, held for 1 ns, from the end of the first sampling phase on (the supply ramp and the
+conversion that the logic runs before its first sample are left out). The boost buses belong to the
+sampling switch and are left to its device voltages. Run ``signoff sim signoff/crossings/crossings.toml
+rails --corner typ,slow,fast``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block, held
+     - typ
+     - slow
+     - fast
+     - Unit
+   * - comparator, above its supply
+     - 28
+     - 40
+     - 14
+     - mV
+   * - comparator, below vss
+     - 39
+     - 29
+     - 125
+     - mV
+   * - ready detector, above its supply
+     - 1
+     - 2
+     - 1
+     - mV
+   * - ready detector, below vss
+     - 2
+     - 4
+     - 2
+     - mV
+   * - delay line, above its supply
+     - 52
+     - 118
+     - 28
+     - mV
+   * - delay line, below vss
+     - 8
+     - 7
+     - 4
+     - mV
+   * - bottom switches, above its supply
+     - 1
+     - 3
+     - 2
+     - mV
+   * - bottom switches, below vss
+     - 35
+     - 27
+     - 53
+     - mV
+   * - sample falling to both boost buses below 0.1 V
+     - 0.81
+     - 1.21
+     - 0.64
+     - ns
+   * - sample falling to hold at vdda/2
+     - 2.33
+     - 3.40
+     - 1.98
+     - ns
+
+The comparator's lowest node is its top-plate input (the array's top plate, which the conversion pulls
+below vss at the last decisions) or its bias node as run falls. No node comes within 0.4 V of a
+junction's forward voltage.
+
+Crossings
+---------
+
+Each block's shortest bench was run at the crossings of the specification's ranges by ``make crossings``,
+which runs ``signoff sim signoff/crossings/crossings.toml`` on the extracted comparator and generator.
+The offset figure is the sigma of four seeds, the same seeds at every crossing, whose sigma at the three
+corners above, from the 40-seed runs of ``signoff run signoff/midstep_sar.toml``, is 3.4, 3.0 and 4.4 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Loop bit cycle, ns
+     - Offset sigma of 4 seeds, mV
+     - Input way lag, ns
+     - Sampling oxide, V
+     - Sampling drain-source, V
+     - Generator tap error, %
+     - Generator oxide, V
+     - Generator drain-source, V
+     - b256 step error, %
+   * - ss_cold_high
+     - 200.6
+     - 2.95
+     - 67.0 to 70.7
+     - 1.425
+     - 1.321
+     - 0.274
+     - 1.494
+     - 1.328
+     - 0.217
+   * - ff_hot_low
+     - 205.9
+     - 4.46
+     - 59.1 to 65.6
+     - 1.205
+     - 1.080
+     - 0.176
+     - 1.341
+     - 1.089
+     - 0.010
+   * - ss_hot_low
+     - 378.8
+     - 3.74
+     - 73.5 to 82.2
+     - 1.458
+     - 1.085
+     - 0.276
+     - 1.330
+     - 1.092
+     - 0.030
+   * - sf_cold_low
+     - 217.2
+     - 4.08
+     - 65.3 to 73.6
+     - 1.112
+     - 1.162
+     - 0.305
+     - 1.373
+     - 1.089
+     - 0.000
+   * - fs_cold_low
+     - 219.1
+     - 2.83
+     - 64.2 to 70.8
+     - 1.156
+     - 1.080
+     - 0.295
+     - 1.366
+     - 1.089
+     - 0.006
+   * - ss_bcs
+     - 252.8
+     - 2.98
+     - 60.0 to 69.2
+     - 1.161
+     - 1.099
+     - 0.355
+     - 1.394
+     - 1.089
+     - 0.014
+   * - ff_wcs
+     - 197.6
+     - 4.27
+     - 68.3 to 72.0
+     - 1.344
+     - 1.320
+     - 0.120
+     - 1.525
+     - 1.326
+     - 0.008
+
+The crossings are ss at 1.32 V and -20 C (ss_cold_high), ff at 1.08 V and 85 C (ff_hot_low), ss at
+1.08 V and 85 C (ss_hot_low), sf and fs at 1.08 V and -20 C, ss transistors at 1.08 V and -20 C with bcs
+passives (ss_bcs), and ff transistors at 1.32 V and 85 C with wcs passives (ff_wcs). The b256 step error
+is that of the largest capacitor's bottom plate at the end of each of its four steps, each 70 ns long
+(the shortest quarter at slow), in percent of a quarter of vref. Every block works at every crossing and
+every row holds there.
+
+The slowest loop is at ss, 85 C and 1.08 V, where the delay line's long starving devices lose mobility.
+Its staircase (``signoff sim signoff/crossings/crossings.toml staircase --corner ss_hot_low``) gives a
+code error of 0 LSB from the endpoint line, 2.71 us of end-of-conversion margin and a conversion time of
+3.792 us. Its log holds 11 reports of the logic running up to 0.22 ns past an accepted analog step, and
+none of them at a time that is not an input edge taken from an accepted point (the row cosim_staircase
+there). Two of them fall in the fourth bit cycle, where the logic took quarter's rising edge. At fast and
+hot, the conversions just either side of mid-scale (``signoff sim signoff/crossings/crossings.toml
+midscale --corner fast``) give codes 511 and 513 for the centres of 511 and 512, the 1 LSB described
+above.
+
+Layout
+------
+
+The comparator and the step generator are drawn by ``layout/comparator.tcl`` and
+``layout/step_generator.tcl``, short Magic scripts that place the kit's own device generators and wire
+them in plain metal, with every port labelled on metal in the top cell. ``make layout`` writes their GDS
+under build/layout, and ``layout/rhigh_layers.py`` adds the rhigh implant layers that Magic leaves out.
+Each block has its own configuration of kind analog: ``signoff run signoff/comparator.toml`` and
+``signoff run signoff/step_generator.toml`` give zero DRC errors in the kit's deck, an LVS match, and
+their own rows at every corner on the extracted layout. The kit rules LU.b (every part of an N+ area
+outside a well within 20 um of a substrate tie) and the wide-line spaces of Metal1 to Metal5 and TopMetal2
+are also measured by the project's own ``midstep/kit_rules.py`` in those runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Own row, typ / slow / fast
+     - Farthest N+ from a tie
+     - Wide-line space violations
+   * - comparator
+     - 1868 um2
+     - decision at 1 mV and vref/32, 13.7 / 19.7 / 10.0 ns (at most 30 ns)
+     - 7.7 um
+     - 0
+   * - step_generator
+     - 0.181 mm2
+     - worst tap error with the tanks preset 2% low, 0.271 / 0.343 / 0.173 % (at most 1 %)
+     - 3.6 um
+     - 0
+
+The comparator's input pair is a common centroid of 1.5 um fingers on one diffusion, dummy A A B B B B A
+A dummy, with the latch rows mirrored about the pair's axis and every differential pair of tracks between
+shields with mirrored lengths. Its bias resistor is ten straight rhigh segments of 50 um joined in
+Metal1. Each 32 pF capacitor of the generator is 25 cap_cmim units of 29.15 um, the largest that the
+kit's generator draws, and the flying capacitors carry their Metal5 bottom plates on their upper terminal,
+so that the plate's substrate parasitic hands its charge down to the lower tap.
+
+.. figure:: img/comparator_layout.png
+
+   The comparator, drawn by ``python3 doc/plot_layout.py build/layout/comparator.gds
+   doc/img/comparator_layout.png``.
+
+.. figure:: img/step_generator_layout.png
+
+   The step generator with its six capacitor arrays, drawn by ``python3 doc/plot_layout.py
+   build/layout/step_generator.gds doc/img/step_generator_layout.png``.
+
 .. figure:: img/staircase.png
 
-   Code error from the endpoint line of the eight staircase levels at each corner (runs
-   ``signoff sim signoff/midstep_sar.toml staircase --corner CORNER``). The three corners lie on top
-   of each other at 0 LSB.
+   Code error from the endpoint line of the eight staircase levels at each corner.
 
 .. figure:: img/generator.png
 
-   Worst tap error of the generator at the end of each conversion from empty tanks (runs
-   ``signoff sim signoff/midstep_sar.toml generator --corner CORNER``).
+   Worst tap error of the generator at the end of each conversion from empty tanks.
 
 .. figure:: img/energy.png
 
-   Energy per conversion counted for the saving, in each mode at typ (run
-   ``signoff sim signoff/midstep_sar.toml energy --corner typ``).
+   Energy per conversion counted for the saving, in each mode at typ.
 
-The three figures are drawn by ``doc/plot_figures.py`` from the folders of those runs.
+The last three figures are drawn by ``doc/plot_figures.py`` from the run folders of
+``signoff run signoff/midstep_sar.toml``.
 
 Blocks
 ------
@@ -286,7 +682,7 @@ Blocks
      - Function
    * - sample_switch
      - 1
-     - 34
+     - 35
      - top-plate switches to vss, and one bootstrap circuit a side that drives the gates of that side's input ways
    * - cap_array
      - 2
@@ -294,16 +690,16 @@ Blocks
      - 512 unit cap_cmim (8.2 um square) a side as b256 to b1 and one dummy, one instance each
    * - bottom_switch5
      - 10
-     - 19
+     - 22
      - input, vref, v3q, vhalf, v1q and vss ways of one of the five largest capacitors, with the drivers of its enables
    * - bottom_switch2
      - 10
-     - 7
+     - 8
      - input, vref and vss ways of one of the four smallest capacitors or the dummy
    * - comparator
      - 1
      - 28
-     - pmos-input integrator with a clocked current-source tail, biased from an rhigh resistor and a diode, and a separate latch stage
+     - pmos-input integrator with a clocked current-source tail, biased from an rhigh resistor and a diode, a separate latch stage, and two dummies of the input pair (drawn)
    * - ready_detector
      - 1
      - 6
@@ -315,7 +711,7 @@ Blocks
    * - step_generator
      - 1
      - 42
-     - two-stage switched-capacitor generator of v3q, vhalf and v1q from vref, with six 32 pF tank and flying capacitors
+     - two-stage switched-capacitor generator of v3q, vhalf and v1q from vref, with six 32 pF tank and flying capacitors of 25 units each (drawn); four of its MOS are thick-oxide
    * - ref_decap
      - 1
      - 0
@@ -325,50 +721,12 @@ Blocks
      - logic
      - SAR register, one-hot bit pointer and the step sequencers of the ten capacitors of each side
 
-The whole ADC holds 398 MOS, within the architecture's budget of 450 that keeps one conversion within a few
+The whole ADC holds 439 MOS, within the architecture's budget of 450 that keeps one conversion within a few
 minutes of simulation on one thread.
-
-Comparator layout
------------------
-
-The comparator is drawn by ``layout/comparator.tcl`` in Magic from the kit's device generators. Its
-rows hold, from the top, the tail bias and current source, the input pair, the nmos half of the latch with
-the reset and output devices, and the pmos half. The input pair is a common centroid of four fingers of
-1.5 um a side on one diffusion, in the order A A B B B B A A, with an off dummy finger shorted to the tail
-at each end, and the latch rows are mirrored about the pair's axis. Each differential pair of nets runs on
-adjacent metal3 tracks between shield tracks, drawn symmetric about the axis. The bias resistor is ten
-straight rhigh segments of 50 um at the left. The cell measures 1868 um2 and passes the kit's DRC deck and LVS
-(``signoff run signoff/comparator.toml``).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Condition
-     - typ
-     - slow
-     - fast
-     - Unit
-     - Limit
-   * - Decision time, clk falling to ready rising
-     - 1 mV at vref/32 common mode, extracted, no mismatch
-     - 13.7
-     - 19.7
-     - 10.0
-     - ns
-     - at most 30
-
-At the slow corner the bit cycle may take 320 ns and each quarter takes at least 70 ns, so the two delays
-of 140 ns leave 40 ns for the reset and the decision together, which sets the limit of 30 ns.
-
-.. figure:: img/comparator_layout.png
-
-   The drawn comparator (run ``python3 doc/plot_layout.py build/layout/comparator.gds
-   doc/img/comparator_layout.png 600`` after ``make layout``).
 
 Not yet shown
 -------------
 
 The Python model of errors and noise (SNDR and the model's energy), the control logic's own bench, reset
-test and OpenROAD flow, the drawn generator and its tanks, and the planted circuit and logic faults are
-not built yet. They stand in ``signoff/pending`` with the rows that are not met.
+test and OpenROAD flow, and the planted faults of the model and the logic are not built yet. They stand
+in ``signoff/pending`` with the rows that are not met.

@@ -164,8 +164,9 @@ shortest run that shows them.
        sampling edge.
      - verification hole
      - Shown harmless: the input edge is hold rising, which the accepted solution holds at the time the
-       bridge gives it, and the logic schedules its outputs from its own time. Reports anywhere else
-       are counted.
+       bridge gives it, and the logic schedules its outputs from its own time. At ss, 85 C and 1.08 V
+       quarter rising does the same. A report counts unless its logic time is an input edge that a
+       bridge took from an accepted time point.
      - the project's rows cosim_conversion and cosim_staircase (at most zero)
    * - 19
      - At fast the energy bench gave vdda 17.39 pJ and vddd 5.15 pJ a conversion against 8.19 and

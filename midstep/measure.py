@@ -204,23 +204,40 @@ def cosim_ahead(log_text):
     return reports
 
 
-def cosim_ahead_unexplained(reports, sample, time, threshold, window):
-    """Reports that fall neither before the first sampling phase nor within window after a sampling edge.
+def bridge_events(time, inputs, threshold, rise_delay, fall_delay):
+    """Times at which an adc_bridge hands each input's edges to the logic, in s, sorted.
 
-    Before the first rising edge of sample, and at the hold edge that follows a falling edge of sample,
-    the logic's lead over the analog time is known to act on an input that the accepted solution holds.
+    The bridge compares every accepted time point with the threshold and schedules the digital edge
+    its delay after the first point on the new side, with no interpolation.
     """
-    rises = edges(time, sample, threshold, rising=True)
-    falls = edges(time, sample, threshold, rising=False)
-    if rises.size == 0:
-        raise MeasureError("sample never rises")
+    time = _array(time, "time")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not monotonic")
+    events = []
+    for name, signal in inputs.items():
+        signal = _array(signal, name)
+        if signal.size != time.size:
+            raise MeasureError(f"time and {name} differ in length")
+        above = signal > threshold
+        index = np.nonzero(above[1:] != above[:-1])[0] + 1
+        events.extend(np.where(above[index], time[index] + rise_delay, time[index] + fall_delay))
+    return np.sort(np.asarray(events, dtype=float))
+
+
+def cosim_ahead_unexplained(reports, events, tolerance=1e-12):
+    """Reports whose logic time is no input edge that the bridges took from an accepted time point.
+
+    d_cosim runs the logic to the time of a pending input event. Where ngspice then rejects the analog
+    step and accepts a shorter one, the logic is left ahead, at that event's time. If the event came
+    from an accepted point (events from bridge_events), the logic acted on an input edge that the
+    accepted solution holds, at the time that the bridge gives it, and the report is explained.
+    """
+    events = np.asarray(events, dtype=float)
     unexplained = []
     for analog, logic in reports:
         if logic < analog:
             raise MeasureError(f"d_cosim report at {analog:.6e} s has the logic behind the analog time")
-        if analog < rises[0]:
-            continue
-        if np.any((analog >= falls) & (analog <= falls + window)):
-            continue
-        unexplained.append((analog, logic))
+        near = events[(events > analog) & (np.abs(events - logic) <= tolerance)]
+        if near.size == 0:
+            unexplained.append((analog, logic))
     return unexplained

@@ -7,6 +7,7 @@ from midstep.measure import (
     code_leads,
     codes_on_edges,
     cosim_ahead,
+    bridge_events,
     cosim_ahead_unexplained,
     endpoint_errors,
     energy_per_period,
@@ -219,24 +220,40 @@ def test_cosim_ahead_garbled_fails():
         cosim_ahead(AHEAD_LOG.replace("Cosim ", "Event "))
 
 
-def test_cosim_ahead_unexplained_windows():
-    time = np.linspace(0, 20e-6, 200001)
-    sample = square(time, 8e-6, 1.5e-6, start=1e-6)
-    falls = [2.5e-6, 10.5e-6, 18.5e-6]
-    reports = [(0.3e-6, 0.3001e-6), (falls[0] + 7e-9, falls[0] + 7.3e-9), (falls[1] + 25e-9, falls[1] + 25.2e-9),
-               (5e-6, 5.0002e-6), (falls[2] + 19e-9, falls[2] + 19.1e-9)]
-    left = cosim_ahead_unexplained(reports, sample, time, 0.6, 20e-9)
-    assert left == [reports[2], reports[3]]
-    assert cosim_ahead_unexplained(list(reversed(reports)), sample, time, 0.6, 20e-9) == [reports[3], reports[2]]
-    # a wider window admits the report 25 ns after the edge, and none is left at 1 ns
-    assert cosim_ahead_unexplained(reports, sample, time, 0.6, 30e-9) == [reports[3]]
-    assert len(cosim_ahead_unexplained(reports, sample, time, 0.6, 1e-9)) == 4
+def test_bridge_events_take_the_first_point_past_the_threshold():
+    # accepted points, not uniform: the bridge uses the first point on the new side, no interpolation
+    time = np.array([0.0, 1e-9, 2e-9, 2.5e-9, 4e-9, 6e-9, 7e-9])
+    ready = np.array([0.0, 0.2, 0.5, 0.7, 1.2, 0.1, 0.0])
+    hold = np.array([1.2, 1.2, 1.2, 1.2, 1.2, 1.2, 1.2])
+    events = bridge_events(time, {"ready": ready, "hold": hold}, 0.6, 0.3e-9, 0.2e-9)
+    assert events.tolist() == pytest.approx([2.8e-9, 6.2e-9], abs=1e-18)
+    # rising and falling delays are not swapped
+    assert bridge_events(time, {"ready": ready}, 0.6, 0.2e-9, 0.3e-9).tolist() == pytest.approx([2.7e-9, 6.3e-9], abs=1e-18)
+
+
+def test_bridge_events_bad_input():
+    time = np.array([0.0, 1e-9, 2e-9])
+    with pytest.raises(MeasureError):
+        bridge_events(time, {"ready": np.zeros(2)}, 0.6, 0.3e-9, 0.3e-9)
+    with pytest.raises(MeasureError):
+        bridge_events(time[::-1], {"ready": np.zeros(3)}, 0.6, 0.3e-9, 0.3e-9)
+    with pytest.raises(MeasureError):
+        bridge_events(time, {"ready": np.array([0.0, np.nan, 1.2])}, 0.6, 0.3e-9, 0.3e-9)
+
+
+def test_cosim_ahead_unexplained_matches_input_events():
+    events = np.array([2.5067814e-6, 35.9255534e-6])
+    reports = [(2.5065168e-6, 2.5067814e-6),          # the hold edge, exactly at the event
+               (35.9254969e-6, 35.9255534e-6 + 5e-13),  # the quarter edge, within the tolerance
+               (5.0e-6, 5.0002e-6),                    # no input edge at the logic's time
+               (35.9254969e-6, 35.9255634e-6),         # 10 ps from the event is not that event
+               (2.5068e-6, 2.5068814e-6)]              # the event lies before the accepted time
+    assert cosim_ahead_unexplained(reports, events) == reports[2:]
+    assert cosim_ahead_unexplained(reports, events, tolerance=2e-12) == reports[2:]
+    assert cosim_ahead_unexplained(reports, []) == reports
+    assert cosim_ahead_unexplained([], events) == []
 
 
 def test_cosim_ahead_unexplained_bad_input():
-    time = np.linspace(0, 20e-6, 2001)
     with pytest.raises(MeasureError):
-        cosim_ahead_unexplained([(1e-6, 2e-6)], np.zeros_like(time), time, 0.6, 20e-9)
-    sample = square(time, 8e-6, 1.5e-6, start=1e-6)
-    with pytest.raises(MeasureError):
-        cosim_ahead_unexplained([(3e-6, 2.9e-6)], sample, time, 0.6, 20e-9)
+        cosim_ahead_unexplained([(3e-6, 2.9e-6)], [2.9e-6])

@@ -27,73 +27,81 @@ Verilator. The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-Every figure comes from transistors in ngspice, in the run named beside it. `signoff sim` is the
-project's sign-off command run on one bench and corner. The comparator is drawn, and the offset and loop
-figures come from its extracted layout (capacitance only). The conversion, staircase, energy, sampling and
-generator figures were run before the comparator was drawn, with its schematic.
+Every figure comes from transistors in ngspice, in the run named beside it. The comparator and the step
+generator with its tanks are drawn, and every bench that holds them simulates their extracted netlists
+(capacitance only); the other blocks are schematics with estimated wire loads. Unless a line says
+otherwise, the figures were printed by `signoff run signoff/midstep_sar.toml` in the run of `.ci/run` on a
+clean clone that the end of this section describes.
 
-Rows of the specification, four-step mode. A figure in the column of a corner was printed by
-`signoff sim signoff/midstep_sar.toml BENCH --corner CORNER`, with the bench that its row names, on the
-netlists of this commit.
+Rows of the specification, four-step mode:
 
 | Row | Limit | Bench | typ | slow | fast |
 |---|---|---|---|---|---|
 | function_typical, code error of one conversion | at most 2 LSB | conversion | 0 LSB | | |
-| function, code error of one conversion | at most 2 LSB | conversion | 0 LSB | 0 LSB | 0 LSB |
-| convert, staircase error from the endpoint line | at most 2 LSB | staircase | 0 LSB | 0 LSB | 0 LSB |
-| finish_in_time, end-of-conversion margin | at least 1 us | staircase | 4.51 us | 3.52 us | 4.90 us |
-| save_energy, saving against one-step | at least 15 % | energy | 28.99 % | | |
-| save_energy_stretch | at least 25 % | energy | 28.99 % | | |
-| sip_power, total power at 125 kS/s | at most 10 uW | energy | 7.00 uW | | |
+| function, code error of one conversion | at most 2 LSB | conversion | 0 LSB | 0 LSB | 1 LSB |
+| convert, staircase error from the endpoint line | at most 2 LSB | staircase | 0 LSB | 0 LSB | 0.571 LSB |
+| finish_in_time, end-of-conversion margin | at least 1 us | staircase | 4.47 us | 3.45 us | 4.87 us |
+| save_energy, saving against one-step | at least 15 % | energy | 24.39 % | | |
+| save_energy_stretch | at least 25 % | energy | 24.39 % (missed) | | |
+| sip_power, total power at 125 kS/s | at most 10 uW | energy | 7.24 uW | | |
 | match, comparator offset sigma, 40 seeds, extracted comparator | at most 6 mV | offset | 2.32 mV | 2.11 mV | 3.10 mV |
-| generator_settle, worst tap error from empty tanks | at most 1 % | generator | 0.150 % | 0.172 % | 0.602 % |
-| code_before_eoc (the project's own row), code settled before eoc rises | at least 20 ns | conversion | 96.3 ns | 143.8 ns | 78.1 ns |
+| generator_settle, worst tap error from empty tanks, extracted generator | at most 1 % | generator | 0.271 % | 0.343 % | 0.173 % |
 | resolve, resolve_stretch, agree | | model | not built | not built | not built |
 | logic_bench, logic_reset, flow_routed, flow_setup, flow_hold | | | not built | | |
 
-The drawn comparator alone is signed off by `signoff run signoff/comparator.toml`, with zero DRC errors,
-an LVS match and its decision time at 1 mV and vref/32 common mode on the extracted layout: 13.7 ns at
-typ, 19.7 ns at slow and 10.0 ns at fast, against at most 30 ns (the row decide_low, set by the slow bit
-cycle of 320 ns, two quarters of at least 70 ns each and the reset). The run took 14 s of wall time on
-two cores.
+The project's own rows:
 
-Other figures of the same runs:
+| Row | Limit | Bench | typ | slow | fast |
+|---|---|---|---|---|---|
+| code_before_eoc, code settled before eoc rises | at least 20 ns | conversion | 97.2 ns | 144.8 ns | 79.1 ns |
+| cosim_conversion, cosim_staircase, reports of the logic ahead of the analog time at no input edge of an accepted time point | at most 0 | conversion, staircase | 0 | 0 | 0 |
+| sampling_oxide, largest held gate-source or gate-drain voltage | at most 1.6 V | sampling | 1.251 V | 1.203 V | 1.322 V |
+| sampling_drain_source, largest held drain-source voltage | at most 1.6 V | sampling | 1.200 V | 1.121 V | 1.320 V |
+| generator_oxide, extracted generator | at most 1.6 V | generator | 1.415 V | 1.394 V | 1.518 V |
+| generator_drain_source, extracted generator | at most 1.6 V | generator | 1.209 V | 1.089 V | 1.325 V |
 
-| Figure | Bench | typ | slow | fast |
-|---|---|---|---|---|
-| conversion time, sample falling to eoc, longest of three | conversion | 1.993 us | 2.991 us | 1.600 us |
-| time from run to the first decision | conversion | 103.8 ns | 153.8 ns | 85.0 ns |
-| lowest top-plate voltage | conversion | -41 mV | -31 mV | -48 mV |
-| bit cycle, comparator loop alone, extracted comparator | loop | 203.1 ns | 305.6 ns | 162.4 ns |
-| quarter (D/2) | loop | 47.6 ns | 70.8 ns | 37.9 ns |
-| input way lag, 0.1 V to 0.9 V input | sampling | 63.0 to 67.3 ns | 72.0 to 81.6 ns | 56.5 to 59.8 ns |
-| bootstrap gate drive above the input at mid-scale | sampling | 1.07 V | 0.97 V | 1.14 V |
-| comparator decision at vref/2 and 1 mV, range over seeds, extracted comparator | offset | 12.4 to 14.8 ns | 18.1 to 20.8 ns | 8.7 to 10.4 ns |
-| generator tap error just before the next sample, after 4.5 us idle | generator | 0.184 % | 0.172 % | 2.85 % |
+The drawn blocks are signed off alone by `signoff run signoff/comparator.toml` and `signoff run
+signoff/step_generator.toml`, each with zero DRC errors in the kit's deck, an LVS match, the project's own
+measure of the kit rules LU.b and the wide-line spaces, and one row on the extracted block at every corner:
+the comparator's decision at 1 mV and vref/32 common mode, 13.7, 19.7 and 10.0 ns at typ, slow and fast
+against at most 30 ns, and the generator's worst tap error with its tanks preset 2% low, 0.271, 0.343 and
+0.173 % against at most 1%. The comparator's configuration also holds the planted layout fault, and the whole
+ADC's the planted circuit fault.
 
-Energy per conversion at typ, over the same eight levels in both modes (run `signoff sim
-signoff/midstep_sar.toml energy --corner typ`; the logic parts are OpenSTA report_power estimates on
-the kit's typical Liberty):
+Energy per conversion at typ, over the same eight levels in both modes (the logic parts are OpenSTA
+report_power estimates on the kit's typical Liberty):
 
 | Part | four-step | one-step |
 |---|---|---|
-| vref | 15.99 pJ | 27.17 pJ |
-| vddd transistors (bottom-switch and generator drivers) | 1.97 pJ | 0.21 pJ |
+| vref | 16.56 pJ | 27.16 pJ |
+| vddd transistors (bottom-switch and generator drivers) | 2.68 pJ | 0.20 pJ |
 | sequencer instances | 1.90 pJ | 0.60 pJ |
-| counted for the saving | 19.86 pJ | 27.97 pJ |
-| vdda (comparator, ready detector, delay line, sampling switch) | 8.19 pJ | 8.22 pJ |
+| counted for the saving | 21.14 pJ | 27.96 pJ |
+| vdda (comparator, ready detector, delay line, sampling switch) | 8.82 pJ | 8.84 pJ |
 | SAR register instances | 27.59 pJ | 27.51 pJ |
 | logic leakage | 0.35 pJ | 0.35 pJ |
-| total | 55.99 pJ, 7.00 uW | |
+| total | 57.90 pJ, 7.24 uW | |
 
-Everything that is not met or not built yet is listed in `signoff/pending`. The SAR register's
-27.6 pJ is OpenSTA's report_power figure, which holds about 12 pJ of a double-counted clock-pin group
-of the kit's flip-flop (design note "Control logic: flip-flop clock energy in OpenSTA"); the plan budgets 7 pJ for it.
+The saving misses the stretch goal of 25%. On the schematic with estimated parasitics it was 28.99%; the
+drawn generator's wiring, plates and thick-oxide bootstraps raise the four-step vref and vddd parts. The
+SAR register's figure is OpenSTA's report_power, which holds about 12 pJ of a double-counted clock-pin
+group of the kit's flip-flop (design note "Control logic: flip-flop clock energy in OpenSTA"); the plan
+budgets 7 pJ for it. The energy split at slow and fast, device voltages, nodes against the rails, the
+crossings of the ranges and the layouts are in the datasheet. Everything that is not met or not built yet
+is listed in `signoff/pending`.
 
-One conversion takes about 75 s of CPU on one thread at typ: the conversion bench, three sample periods
-of 8 us from power-up, took 226 s of user time in one single-threaded ngspice process.
-The whole of `.ci/run` on a clean clone took 15 min 50 s of wall time and 105 min of CPU on eight
-cores, against the plan's aim of 30 minutes.
+The planted circuit fault, `tests/faults/hold_gate_long_switches.patch` (a fault of the whole ADC's
+configuration), makes the hold gate take its delay from its two switching pull-up devices, made long,
+with the always-on device made short. The node between them then floats as both turn off and is kicked
+above vdda, so xhdp2 holds more than 1.6 V drain to source, which the row sampling_drain_source catches.
+The planted layout fault, `tests/faults/pair_gate_crossed.patch` in the comparator's configuration, puts
+the gate of one input-pair finger on inn instead of inp, which LVS catches.
+
+The whole of `.ci/run` on a clean clone took 32 min 5 s of wall time and 204 min of CPU, against the
+aim of 30 minutes, while other simulations of the crossings shared the machine for most of it. That run
+was of the previous commit, whose benches differ from these only in how they count the logic's lead over
+the analog time and in the vectors that they write; the conversion bench at typ on this commit
+(`signoff sim signoff/midstep_sar.toml conversion --corner typ`) gave the same figures.
 
 ## Getting started
 

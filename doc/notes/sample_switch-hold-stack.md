@@ -14,7 +14,8 @@ the floating part of the stack. The same three runs then gave 1.200, 1.121 and 1
 typ, slow and fast, which is vdda, and the input-way lags did not move (62.9 to 67.2 ns at typ).
 
 With the new stack, hold rises 2.33 ns after sample falls at typ, 3.41 ns at slow and 1.98 ns at fast,
-while the boost buses are below 0.1 V by 0.81, 1.21 and 0.64 ns (rails bench, `signoff sim
+while the boost buses are below 0.1 V by 0.81, 1.21 and 0.64 ns (hold_after_sample_ns and
+boost_low_after_sample_ns of the rails bench, `signoff sim
 signoff/crossings/crossings.toml rails --corner typ,slow,fast`), so hold still follows the buses by more
 than 1.3 ns at every corner, and the ways open only after the logic and their slow drivers add their own
 delay. A 12 um always-on device, tried for a longer delay, made the slow conversion stop with a timestep
