@@ -97,11 +97,10 @@ above vdda, so xhdp2 holds more than 1.6 V drain to source, which the row sampli
 The planted layout fault, `tests/faults/pair_gate_crossed.patch` in the comparator's configuration, puts
 the gate of one input-pair finger on inn instead of inp, which LVS catches.
 
-The whole of `.ci/run` on a clean clone took 32 min 5 s of wall time and 204 min of CPU, against the
-aim of 30 minutes, while other simulations of the crossings shared the machine for most of it. That run
-was of the previous commit, whose benches differ from these only in how they count the logic's lead over
-the analog time and in the vectors that they write; the conversion bench at typ on this commit
-(`signoff sim signoff/midstep_sar.toml conversion --corner typ`) gave the same figures.
+The whole of `.ci/run` on a clean clone took 27 min 43 s of wall time and 194 min of CPU, within the aim
+of 30 minutes, and ended with exit status 0: SIGNOFF PASS for the comparator and the step generator, and
+SIGNOFF OPEN for the whole ADC with every open item on `signoff/pending`. That run was of the commit
+before this one, which changes only this paragraph.
 
 ## Getting started
 
