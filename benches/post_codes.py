@@ -13,10 +13,10 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from midstep.measure import (  # noqa: E402
     MeasureError,
+    bridge_events,
     code_leads,
     codes_on_edges,
     cosim_ahead,
-    bridge_events,
     cosim_ahead_unexplained,
     edges,
     endpoint_errors,

@@ -3,11 +3,11 @@ import pytest
 
 from midstep.measure import (
     MeasureError,
+    bridge_events,
     code_centre,
     code_leads,
     codes_on_edges,
     cosim_ahead,
-    bridge_events,
     cosim_ahead_unexplained,
     endpoint_errors,
     energy_per_period,
@@ -247,7 +247,7 @@ def test_cosim_ahead_unexplained_matches_input_events():
                (35.9254969e-6, 35.9255534e-6 + 5e-13),  # the quarter edge, within the tolerance
                (5.0e-6, 5.0002e-6),                    # no input edge at the logic's time
                (35.9254969e-6, 35.9255634e-6),         # 10 ps from the event is not that event
-               (2.5068e-6, 2.5068814e-6)]              # the event lies before the accepted time
+               (2.5067814e-6, 2.5067814e-6 + 5e-13)]   # an event at the accepted time was no pending step's
     assert cosim_ahead_unexplained(reports, events) == reports[2:]
     assert cosim_ahead_unexplained(reports, events, tolerance=2e-12) == reports[2:]
     assert cosim_ahead_unexplained(reports, []) == reports
