@@ -97,7 +97,7 @@ above vdda, so xhdp2 holds more than 1.6 V drain to source, which the row sampli
 The planted layout fault, `tests/faults/pair_gate_crossed.patch` in the comparator's configuration, puts
 the gate of one input-pair finger on inn instead of inp, which LVS catches.
 
-The whole of `.ci/run` on a clean clone took 27 min 43 s of wall time and 194 min of CPU, within the aim
+The whole of `.ci/run` on a clean clone took 28 min 8 s of wall time and 195 min of CPU, within the aim
 of 30 minutes, and ended with exit status 0: SIGNOFF PASS for the comparator and the step generator, and
 SIGNOFF OPEN for the whole ADC with every open item on `signoff/pending`. That run was of the commit
 before this one, which changes only this paragraph.
