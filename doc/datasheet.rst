@@ -727,6 +727,6 @@ minutes of simulation on one thread.
 Not yet shown
 -------------
 
-The Python model of errors and noise (SNDR and the model's energy), the control logic's own bench, reset
-test and OpenROAD flow, and the planted faults of the model and the logic are not built yet. They stand
+The Python model of errors and noise (SNDR and the model's energy), the control logic's OpenROAD flow
+and the planted fault of the model are not built yet. They stand
 in ``signoff/pending`` with the rows that are not met.

@@ -2,7 +2,7 @@ LOGIC_BUILD := build/rtl
 LOGIC_SOURCES := rtl/sar_control_cosim.v rtl/sar_control.sv
 LOGIC_LIBRARY := $(LOGIC_BUILD)/sar_control_cosim.so
 
-.PHONY: logic logic-test logic-power
+.PHONY: logic logic-test logic-power logic-bench
 
 logic: $(LOGIC_LIBRARY)
 
@@ -20,3 +20,6 @@ logic-test: $(LOGIC_LIBRARY)
 logic-power:
 	python3 benches/logic_power.py four
 	python3 benches/logic_power.py one
+
+logic-bench:
+	signoff sim $(CONFIG) logic

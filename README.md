@@ -47,7 +47,9 @@ Rows of the specification, four-step mode:
 | match, comparator offset sigma, 40 seeds, extracted comparator | at most 6 mV | offset | 2.32 mV | 2.11 mV | 3.10 mV |
 | generator_settle, worst tap error from empty tanks, extracted generator | at most 1 % | generator | 0.271 % | 0.343 % | 0.173 % |
 | resolve, resolve_stretch, agree | | model | not built | not built | not built |
-| logic_bench, logic_reset, flow_routed, flow_setup, flow_hold | | | not built | | |
+| logic_bench, failures of the self-checking logic bench, from `signoff sim signoff/midstep_sar.toml logic` | at most 0 | logic | 0 | | |
+| logic_reset, outputs unknown after reset in Icarus, from the same run | at most 0 | logic | 0 | | |
+| flow_routed, flow_setup, flow_hold | | | not built | | |
 
 The project's own rows:
 
@@ -97,6 +99,16 @@ above vdda, so xhdp2 holds more than 1.6 V drain to source, which the row sampli
 The planted layout fault, `tests/faults/pair_gate_crossed.patch` in the comparator's configuration, puts
 the gate of one input-pair finger on inn instead of inp, which LVS catches.
 
+The command bench logic (`benches/logic_bench.py`) builds two testbenches of sar_control from source.
+The Verilator testbench closes the loop through a behavioural model of the two arrays' charge, the
+comparator and the delay line, converts the same 331 inputs in each mode at three loop timings (D of 40,
+93 and 160 ns), and checks every code and the sequence of every way enable, restore, run and eoc. The
+Icarus testbench holds rst_n low with the other inputs unknown or at either level, in 128 combinations,
+and counts the outputs that are still unknown. `signoff sim signoff/midstep_sar.toml logic` printed 0
+failures in 1986 conversions and 0 unknown outputs, in 13 s. The planted logic fault,
+`tests/faults/sequencer_steps_swapped.patch`, swaps the quarter terms of the 3q and half decodes. Every
+code stays right, and the check of the way sequence catches it with 4965 failures.
+
 The whole of `.ci/run` on a clean clone took 28 min 8 s of wall time and 195 min of CPU, within the aim
 of 30 minutes, and ended with exit status 0: SIGNOFF PASS for the comparator and the step generator, and
 SIGNOFF OPEN for the whole ADC with every open item on `signoff/pending`. That run was of the commit
@@ -134,7 +146,7 @@ that everything that failed is listed in `signoff/pending`, with its reason.
 | `ip/` | leaf subcircuits, the generated array and top levels with their scripts |
 | `rtl/` | control logic and its d_cosim wrapper |
 | `layout/` | Magic scripts of the drawn blocks, one a cell, and the post-step that adds the rhigh implant layers to their GDS |
-| `benches/` | ngspice decks and the command benches (energy, logic power) |
+| `benches/` | ngspice decks and the command benches (energy, logic power, logic bench with its testbenches in `benches/logic/`) |
 | `midstep/` | measurement code (codes, endpoint fit, energy, end-of-conversion margin) |
 | `tests/` | pytest tests, with their own inputs in `tests/cases/` |
 | `signoff/` | sign-off configurations (the whole ADC, and each drawn block alone), the locked limits and the pending list |
