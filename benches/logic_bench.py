@@ -21,9 +21,9 @@ TOOLS = ["verilator", "make", "g++", "iverilog", "vvp"]
 # delay line D, comparator decision and comparator reset in ns, with the fixed seed of the random
 # inputs; typ is rounded from the loop bench at typ (delay 93.4 ns, decision 15.3 ns, reset 1.1 ns)
 TIMINGS = [
-    ("short", 40.0, 5.0, 0.5, 1),
-    ("typ", 93.0, 15.0, 1.0, 2),
-    ("long", 160.0, 30.0, 2.0, 3),
+    ("short", 40.0, 5.0, 0.5, 123456789),
+    ("typ", 93.0, 15.0, 1.0, 362436069),
+    ("long", 160.0, 30.0, 2.0, 521288629),
 ]
 RANDOM_INPUTS = 200
 
@@ -50,7 +50,8 @@ def build_loop(work):
     binary = work / "loop_obj" / "loop_testbench"
     shutil.rmtree(work / "loop_obj", ignore_errors=True)
 
-    # every delay of the loop model is checked non-zero at run time
+    # every delay of the loop model is checked non-zero at run time, and loops are left rolled
+    # because unrolling the checks over both arrays tripled the build time
     run(["verilator", "--binary", "--timing", "--no-sched-zero-delay", "--unroll-count", "1",
          "--top-module", "loop_testbench", "--Mdir", "loop_obj", "-o", "loop_testbench",
          BENCH / "loop_testbench.sv", DESIGN], work, "verilator.log")
