@@ -182,3 +182,41 @@ shortest run that shows them.
        current is left, because it sets the loop's timing. The fast energy bench then gave 4.47 pJ of
        vddd in four-step and 1.38 pJ in one-step mode.
      - energy bench at every corner, recorded in the datasheet
+
+Review of the register's clocking
+---------------------------------
+
+The SAR register drew 27.6 pJ a conversion in report_power against the plan's 7 pJ, because every
+flip-flop was clocked by every edge of ready or quarter. The change clocks each capacitor's select flags
+only at its own decision, each bit of the pointer only at its own falling quarter, and the code, finished
+and eoc only at the tenth decision. It was put twice, before it was built, to a reviewer who had no part in
+it and was given only the specification and the changed design. Each time the reviewer ran the old and the
+new design side by side in Icarus and Verilator and compared every port.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 20
+     - A rising edge of ready after the tenth decision, before the clear, reloaded the code, because the
+       code register had lost its load condition (all ten decisions at outp high, then one more ready
+       pulse at outp low turned code 0x000 into 0x001).
+     - silent wrong code, if ready ever rises with run low
+     - The code loads only while finished is low. finished stays out of the clock, which would otherwise
+       cut the clock pulse short.
+     - the reviewer's side-by-side run with stray ready pulses after the tenth decision; the logic bench
+   * - 21
+     - A runt on ready (high, low after 1 ns, high again 0.3 ns later) reaches quarter D/2 later as a
+       falling edge while ready is high. That moves the pointer, and the next capacitor's gated clock
+       rose at once and captured the previous decision (a runt at the first decision turned code 716
+       into 768). The old design waited for the next rising edge of ready.
+     - wrong code on a runt of ready, about half the inputs
+     - The enables of the select flags' clocks and of the tenth decision's clock are latched while
+       ready is low, so they change only before ready rises. The reviewer's runt bench gave every code
+       exactly on this version (301 inputs), run again on the design as built.
+     - the reviewer's runt bench; the logic bench

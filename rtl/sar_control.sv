@@ -52,6 +52,56 @@ module sequencer_direct (
   assign en_low_n = ~select;
 endmodule
 
+// one capacitor's place in the bit pointer and its select flags
+// current changes at a falling quarter, while the step clock's quarter input is low, or during
+// the clear, while every flip-flop is held.
+module pointer_bit (
+  input  logic clear_n,
+  input  logic ready,
+  input  logic quarter,
+  input  logic current,
+  input  logic outp,
+  output logic passed,
+  output logic select_p,
+  output logic select_n
+);
+  logic step_clock;
+  logic decide_clock;
+  logic decide_enable;
+  logic decision_p;
+  logic decision_n;
+
+  assign step_clock = quarter & current;
+
+  // The enable is latched while ready is low. A falling quarter while ready is high, as from a
+  // runt on ready, then moves the pointer without clocking the next capacitor's flags early.
+  always_latch
+    if (!ready)
+      decide_enable = current;
+
+  assign decide_clock = ready & decide_enable;
+
+  // outp moves at every decision of the conversion, and each move of D costs a flip-flop with
+  // its clock low about half a clock edge, so D is held still except at this capacitor
+  assign decision_p = outp & decide_enable;
+  assign decision_n = ~outp & decide_enable;
+
+  always_ff @(negedge step_clock or negedge clear_n)
+    if (!clear_n)
+      passed <= 1'b0;
+    else
+      passed <= select_p | select_n;
+
+  always_ff @(posedge decide_clock or negedge clear_n)
+    if (!clear_n) begin
+      select_p <= 1'b0;
+      select_n <= 1'b0;
+    end else begin
+      select_p <= decision_p;
+      select_n <= decision_n;
+    end
+endmodule
+
 module sar_control (
   input  logic       rst_n,
   input  logic       one_step,
@@ -85,52 +135,50 @@ module sar_control (
   logic [8:0] due;
   logic [8:0] current;
   logic       finished;
-  logic       last;
+  logic       last_enable;
+  logic       last_clock;
 
   assign clear_n     = rst_n & hold;
   assign eoc_clear_n = rst_n & ~sample;
 
   // bit pointer
-  // passed[c] is a thermometer from capacitor 8 down. It moves as the ungated quarter falls
-  // with ready low, and only once the current decision is taken, because the first falling
-  // quarter after run rises comes before any decision.
-  always_ff @(negedge quarter or negedge clear_n)
-    if (!clear_n)
-      passed <= '0;
-    else
-      passed <= select_p | select_n;
-
+  // passed[c] is a thermometer from capacitor 8 down. Each bit is clocked by the falling edge of
+  // quarter only while the pointer is on its capacitor, so it moves once the current decision is
+  // taken. The first falling quarter after run rises comes before any decision and clocks
+  // passed[8] with its select flags still clear.
   assign due     = {1'b1, passed[8:1]};
   assign current = due & ~passed;
-  assign last    = passed[0] & ~finished;
 
-  // select flags, captured as ready rises
-  always_ff @(posedge ready or negedge clear_n)
-    if (!clear_n) begin
-      select_p <= '0;
-      select_n <= '0;
-    end else begin
-      for (int c = 0; c < 9; c++)
-        if (current[c]) begin
-          select_p[c] <= outp;
-          select_n[c] <= ~outp;
-        end
-    end
-
-  always_ff @(posedge ready or negedge clear_n)
-    if (!clear_n)
-      finished <= 1'b0;
-    else if (last)
-      finished <= 1'b1;
+  for (genvar c = 0; c < 9; c++) begin : pointer
+    pointer_bit bit_c (
+      .clear_n, .ready, .quarter, .current(current[c]), .outp,
+      .passed(passed[c]), .select_p(select_p[c]), .select_n(select_n[c])
+    );
+  end
 
   // result and end of conversion
-  always_ff @(posedge ready or negedge rst_n)
+  // last_clock rises at the tenth decision. Run then drops and parks the comparator, so ready
+  // should not rise again before the clear. The code still loads only while finished is low, so a
+  // stray ready edge cannot change it, and finished stays out of the clock to avoid a runt pulse.
+  always_latch
+    if (!ready)
+      last_enable = passed[0];
+
+  assign last_clock = ready & last_enable;
+
+  always_ff @(posedge last_clock or negedge clear_n)
+    if (!clear_n)
+      finished <= 1'b0;
+    else
+      finished <= 1'b1;
+
+  always_ff @(posedge last_clock or negedge rst_n)
     if (!rst_n)
       code <= '0;
-    else if (last)
-      code <= {select_n, ~outp};
+    else if (!finished)
+      code <= {select_n, last_enable & ~outp};
 
-  always_ff @(negedge ready or negedge eoc_clear_n)
+  always_ff @(negedge last_clock or negedge eoc_clear_n)
     if (!eoc_clear_n)
       eoc <= 1'b0;
     else
