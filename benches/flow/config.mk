@@ -25,11 +25,12 @@ export POST_CTS_TCL = $(SAR_FLOW_DIR)/post_cts.tcl
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# the decode behind the gated clocks reaches the outputs, and balancing its latency
-# against the registers' took over 300 delay buffers, more than the block can place
+# no insertion delay: balancing the tree against the decode's latency took over 300 delay
+# buffers with the earlier register, more than the block can place
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
   -sink_clustering_size $(CTS_CLUSTER_SIZE) -distance_between_buffers $(CTS_BUF_DISTANCE) \
   -no_insertion_delay
+export PRE_CTS_TCL = $(SAR_FLOW_DIR)/pre_cts.tcl
 
 # tracks on the cells' grid, and no decap cells among the fillers
 export MAKE_TRACKS = $(SAR_FLOW_DIR)/make_tracks.tcl

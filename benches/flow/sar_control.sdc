@@ -1,12 +1,17 @@
-# loop at fast: bit cycle 162.4 ns, ready high for D plus the comparator reset (78.6 ns),
-# quarter the D/2 tap of the delay line, 37.9 ns behind ready on both edges
-set cycle 162.4
-set ready_high 78.6
-set lag 37.9
+# loop at fast, from 'signoff sim signoff/midstep_sar.toml loop --corner fast' at the common mode
+# of vref/2, whose cycle is the shorter of the two: bit cycle 162.37 ns, ready high 78.64 ns,
+# quarter rising 38.15 ns after ready rises and falling 37.90 ns after ready falls
+set cycle 162.37
+set ready_high 78.64
+set quarter_rise 38.15
+set quarter_fall [expr {$ready_high + 37.90}]
 
+# quarter is the delay line's tap of ready, so both clocks share one waveform. The register
+# clocks, the sequencer decode and restore are gates on these two ports, and the clocks
+# propagate through them.
 create_clock -name ready -period $cycle -waveform [list 0 $ready_high] [get_ports ready]
-create_clock -name quarter -period $cycle \
-  -waveform [list $lag [expr {$ready_high + $lag}]] [get_ports quarter]
+create_clock -name quarter -period $cycle -waveform [list $quarter_rise $quarter_fall] \
+  [get_ports quarter]
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   set_propagated_clock [all_clocks]
 }
@@ -20,30 +25,28 @@ set_max_fanout 8 [current_design]
 set_input_transition 0.2 [all_inputs]
 set_load 0.005 [all_outputs]
 
-# outp settles as the comparator decides and ready follows through the ready detector,
-# 0.43 ns later at slow and 0.21 ns at fast. outp returns low 0.27 ns (slow) and 0.09 ns
-# (fast) before ready falls. Setup is judged with the slow cells, so its lead is the slow
-# loop's, and hold with the fast cells and the fast loop's.
+# outp settles as the comparator decides, and ready follows through the ready detector 0.43 ns
+# later at slow and 0.21 ns at fast (the loop bench's circuit). outp returns low 0.27 ns (slow)
+# and 0.09 ns (fast) before ready falls. Setup is judged with the slow cells and hold with the
+# fast ones, so each takes its own corner's lead, rounded toward the worse side.
 set_input_delay -clock ready -max [expr {$cycle - 0.4}] [get_ports outp]
 set_input_delay -clock ready -min [expr {$ready_high - 0.1}] [get_ports outp]
 
-# hold rises while ready is low and quarter high, as after a falling ready. run's first
-# falling quarter then follows by D/2, and the first decision by D plus the decision time.
-# one_step stays still over a conversion and takes the same place.
+# hold moves while the loop is parked, with ready low and quarter high as after a falling ready.
+# Run then lets quarter fall D/2 later, and the first decision follows D plus the decision
+# time after that. one_step changes only between conversions.
 set_input_delay -clock ready -clock_fall 0 [get_ports {hold one_step}]
 
-# rst_n and sample reach only asynchronous clears, and change while the loop is idle. They
-# are timed from a virtual clock halfway between a falling ready and a falling quarter, so
-# that no clear is released on a clock edge of the periodic waveform.
-set idle [expr {$ready_high + $lag / 2}]
+# rst_n and sample reach only the asynchronous clears and change while the loop is parked.
+# They are timed from a virtual clock halfway between a falling ready and a falling quarter,
+# so that the release of a clear is checked against both clocks.
+set idle [expr {($ready_high + $quarter_fall) / 2}]
 create_clock -name idle -period $cycle -waveform [list $idle [expr {$idle + $cycle / 2}]]
 set_input_delay -clock idle 0 [get_ports {rst_n sample}]
 
-# every output must settle within 2 ns of the input edge that moves it. The shortest step
-# of a capacitor lasts D/2 (37.9 ns) and its bottom plate settles within it, so a late
-# enable takes at most 5 % of it. Paths from the clock ports through the decode count from
-# the port. The output delay only keeps a hold check, that no output moves ahead of its
-# edge, because the budgets replace its setup check.
+# every output must settle within 2 ns of the input edge that moves it, 5 % of the shortest
+# step of a capacitor (D/2). The budget counts from the clock port, so the decode from ready and
+# quarter to the way enables and restore is held to it whole. The output delay keeps the hold
+# check, that no output moves ahead of its edge.
 set_output_delay 0 -clock ready [all_outputs]
 set_max_delay 2.0 -from [get_clocks {ready quarter idle}] -to [all_outputs]
-set_max_delay 2.0 -from [get_ports {ready quarter}] -to [all_outputs]
