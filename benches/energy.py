@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Energy per conversion of four-step and forced one-step mode over the same eight levels.
 
-Both modes run as two ngspice processes side by side on the transistors. The logic's part
-is a Liberty estimate from benches/logic_power.py, with the bit-cycle timing measured in
-the four-step run.
+Both modes run as two ngspice processes side by side on the transistors, and the control
+logic goes through the OpenROAD flow beside them. The logic's part is a Liberty estimate
+from benches/logic_power.py on the routed netlist and its parasitics, with the bit-cycle
+timing measured in the four-step run.
 """
 import os
 import pathlib
@@ -121,12 +122,36 @@ def bit_cycle(columns, vdd):
     return np.mean(high) * 1e9, np.mean(low) * 1e9, np.mean(lag) * 1e9
 
 
-def logic_energies(folder, timing):
+def start_flow(folder):
+    """The flow on one thread in its own folder, so that it runs beside the two ngspice runs."""
+    work = folder / "flow"
+    work.mkdir(parents=True, exist_ok=True)
+    log = open(work / "flow_bench.log", "w")
+    process = subprocess.Popen([sys.executable, str(ROOT / "benches" / "flow.py"), "--work",
+                                str(work), "--route-only", "--cores", "1"],
+                               stdout=log, stderr=subprocess.STDOUT)
+    return process, log, work
+
+
+def routed_netlist(flow):
+    process, log, work = flow
+    status = process.wait()
+    log.close()
+    text = (work / "flow_bench.log").read_text()
+    if status != 0:
+        raise MeasureError(f"the flow failed: {text.strip()[-300:]}")
+    print(text, end="")
+    results = work / "results" / "ihp-sg13g2" / "sar_control" / "base"
+    return results / "6_final.v", results / "6_final.spef"
+
+
+def logic_energies(folder, timing, netlist, spef):
     high, low, lag = timing
     command = [sys.executable, str(ROOT / "benches" / "logic_power.py"), "four", "one",
                "--codes", *map(str, CODES[1:]), "--ready-high", f"{high:.2f}",
                "--ready-low", f"{low:.2f}", "--quarter", f"{lag:.2f}",
-               "--load-ff", str(LOGIC_LOAD_FF), "--work", str(folder / "logic")]
+               "--load-ff", str(LOGIC_LOAD_FF), "--netlist", str(netlist), "--spef", str(spef),
+               "--work", str(folder / "logic")]
     result = subprocess.run(command, capture_output=True, text=True)
     print(result.stdout, end="")
     if result.returncode != 0:
@@ -144,12 +169,18 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     vref = float(os.environ.get("SIGNOFF_VREF", "1.0"))
-    runs = simulate(folder, vref)
+    flow = start_flow(folder)
+    try:
+        runs = simulate(folder, vref)
+    except BaseException:
+        flow[0].kill()
+        raise
+    netlist, spef = routed_netlist(flow)
     timing = bit_cycle(runs["four"], vdd)
     print(f"ready_high_ns = {timing[0]:.4g}")
     print(f"ready_low_ns = {timing[1]:.4g}")
     print(f"quarter_lag_ns = {timing[2]:.4g}")
-    logic = logic_energies(folder, timing)
+    logic = logic_energies(folder, timing, netlist, spef)
 
     counted = {}
     for mode in ("four", "one"):

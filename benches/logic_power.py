@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
-"""Energy per conversion of the synthesised sar_control from the typical Liberty."""
+"""Energy per conversion of sar_control from the typical Liberty, synthesised here or routed."""
 import argparse
-import json
 import math
 import os
 import re
@@ -11,11 +10,13 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from midstep.gate_power import PowerError, instances, power_rows, shares  # noqa: E402
+
 HELPERS = ROOT / "benches" / "logic_power"
 SOURCE = ROOT / "rtl" / "sar_control.sv"
 LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 CELL_MODELS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
-SEQUENCER = re.compile(r"^(stepped|direct)_\d+__(side_[pn]|gate)_")
 PERIOD_NS = 8000.0
 LEVELS = [-0.875, -0.625, -0.375, -0.125, 0.125, 0.375, 0.625, 0.875]
 
@@ -65,30 +66,24 @@ def simulate(work, netlist, models, mode, codes, args):
     return vcd
 
 
-def report_power(work, netlist, liberty, vcd, mode, load_ff):
+def report_power(work, netlist, liberty, vcd, mode, load_ff, spef=None):
     report = work / f"power_{mode}.json"
     report.unlink(missing_ok=True)
     output = run(["sta", "-no_init", "-no_splash", "-exit", str(HELPERS / "power.tcl")], work,
                  f"sta_{mode}.log",
                  {"LIBERTY": str(liberty), "NETLIST": str(netlist), "VCD": str(vcd),
-                  "REPORT": str(report), "PERIOD": str(PERIOD_NS), "LOAD": str(load_ff * 1e-3)})
+                  "REPORT": str(report), "PERIOD": str(PERIOD_NS), "LOAD": str(load_ff * 1e-3),
+                  "SPEF": str(spef or "")})
     annotated = re.search(r"Annotated (\d+) pin activities", output)
     if not annotated or int(annotated.group(1)) == 0 or not report.exists():
         raise BenchError(f"OpenSTA annotated no activity, see {work / f'sta_{mode}.log'}")
+    if spef and not re.search(r"^parasitics read$", output, re.MULTILINE):
+        raise BenchError(f"OpenSTA read no parasitics, see {work / f'sta_{mode}.log'}")
     try:
-        instances = json.loads(report.read_text())
-        rows = [(row["name"], row["internal"] + row["switching"], row["leakage"]) for row in instances]
-    except (ValueError, KeyError, TypeError) as error:
-        raise BenchError(f"unreadable power report {report}: {error}")
-    if not any(SEQUENCER.match(name) for name, _, _ in rows):
-        raise BenchError("no sequencer instance found in the power report")
-
-    # average power over whole sample periods, so watts times the period is joules a conversion
-    scale = PERIOD_NS * 1e-9 * 1e12
-    sequencer = sum(dynamic for name, dynamic, _ in rows if SEQUENCER.match(name)) * scale
-    register = sum(dynamic for name, dynamic, _ in rows if not SEQUENCER.match(name)) * scale
-    leakage = sum(leak for _, _, leak in rows) * scale
-    return sequencer, register, leakage
+        cells = instances(Path(netlist).read_text())
+        return shares(power_rows(report.read_text()), cells, PERIOD_NS)
+    except PowerError as error:
+        raise BenchError(f"{error} ({report})") from None
 
 
 def main():
@@ -102,6 +97,8 @@ def main():
     parser.add_argument("--ready-low", type=float, default=100.0, help="ns")
     parser.add_argument("--quarter", type=float, default=50.0, help="quarter delay behind ready, ns")
     parser.add_argument("--load-ff", type=float, default=0.0, help="load on every output, fF")
+    parser.add_argument("--netlist", type=Path, help="gate netlist to take in place of synthesis")
+    parser.add_argument("--spef", type=Path, help="parasitics of that netlist")
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "logic_power")
     args = parser.parse_args()
 
@@ -113,6 +110,8 @@ def main():
         parser.error("between 1 and 256 codes, each from 0 to 1023")
     if min(args.ready_high, args.ready_low) <= 2.0 or not 0.0 < args.quarter < min(args.ready_high, args.ready_low):
         parser.error("ready times must exceed 2 ns and the quarter delay must be shorter than both")
+    if args.spef and not args.netlist:
+        parser.error("--spef goes with --netlist")
     cycle = args.ready_high + args.ready_low
     if 10 * cycle + 200.0 > PERIOD_NS - 1500.0:
         parser.error(f"ten bit cycles of {cycle} ns do not fit in the sample period")
@@ -125,13 +124,20 @@ def main():
     if not liberty.exists() or not models.is_dir():
         raise BenchError(f"standard-cell views not found under PDK_ROOT={kit}")
 
+    args.work = args.work.resolve()
     args.work.mkdir(parents=True, exist_ok=True)
     (args.work / "testbench.vvp").unlink(missing_ok=True)
-    netlist = synthesise(args.work, liberty)
+    if args.netlist:
+        netlist = args.netlist.resolve()
+        for path in (netlist, args.spef):
+            if path and not path.is_file():
+                raise BenchError(f"missing {path}")
+    else:
+        netlist = synthesise(args.work, liberty)
     for mode in modes:
         vcd = simulate(args.work, netlist, models, mode, codes, args)
         sequencer, register, leakage = report_power(args.work, netlist, liberty, vcd, mode,
-                                                    args.load_ff)
+                                                    args.load_ff, args.spef and args.spef.resolve())
         print(f"logic_sequencer_{mode}_pj = {sequencer:.4f}")
         print(f"logic_register_{mode}_pj = {register:.4f}")
         print(f"logic_leakage_{mode}_pj = {leakage:.4f}")

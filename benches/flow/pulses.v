@@ -18,9 +18,9 @@ module testbench;
 
   real       period = 8000.0;
   real       sample_high = 1500.0;
-  real       ready_high = 78.6;
-  real       ready_low = 83.8;
-  real       quarter_delay = 37.9;
+  real       ready_high = 78.64;
+  real       ready_low = 83.73;
+  real       quarter_delay = 37.90;
   real       lead = 0.2;
   integer    count = 0;
   integer    failures = 0;
@@ -34,6 +34,8 @@ module testbench;
   wire [68:0] watched = {restore, ref_d_p, ref_d_n, ref_p, ref_n, q3_p, q3_n, half_p, half_n,
                          q1_n_p, q1_n_n, low_n_p, low_n_n};
   integer    edges [0:68];
+  real       ready_edge = 0.0;
+  real       first_delay = -1.0;
 
   genvar bit_index;
   for (bit_index = 0; bit_index < 69; bit_index = bit_index + 1) begin : watch
@@ -41,6 +43,14 @@ module testbench;
       if (counting)
         edges[bit_index] = edges[bit_index] + 1;
   end
+
+  // the first output edge after the first decision of the run shows the annotated delays
+  always @(posedge ready)
+    ready_edge = $realtime;
+
+  always @(watched)
+    if (counting && ready && conversion == 0 && window == 1 && first_delay < 0.0)
+      first_delay = $realtime - ready_edge;
 
   // delay line tap, transport delay
   always @(ready or run)
@@ -105,6 +115,7 @@ module testbench;
     end
     if (failures != 0)
       $finish(1);
+    $display("first_edge_ns = %0.4f", first_delay);
     $display("conversions = %0d", count);
     $finish(0);
   end

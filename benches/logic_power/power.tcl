@@ -1,6 +1,10 @@
 read_liberty $env(LIBERTY)
 read_verilog $env(NETLIST)
 link_design sar_control
+if {$env(SPEF) ne ""} {
+  read_spef $env(SPEF)
+  puts "parasitics read"
+}
 
 # activities come from the VCD, so the clock only satisfies read_vcd
 create_clock -name conversion -period $env(PERIOD)
