@@ -10,6 +10,7 @@ WATCHED = ([f"low_n_n[{c}]" for c in range(9)] + [f"low_n_p[{c}]" for c in range
            + [f"ref_n[{c}]" for c in range(9)] + [f"ref_p[{c}]" for c in range(9)]
            + ["ref_d_n", "ref_d_p", "restore"])
 DECISIONS = 10
+CLEAR = DECISIONS + 1
 
 
 class FlowError(ValueError):
@@ -147,7 +148,7 @@ def expected_edges(code, mode):
     """Edges of every watched output in each window of one conversion.
 
     Window 0 runs from hold rising to the first decision, window d from decision d to the
-    next. Every edge not listed is an error.
+    next, and the last window holds the clear as hold falls. Every edge not listed is an error.
     """
     if mode not in ("four", "one") or not 0 <= code < 1 << DECISIONS:
         raise FlowError(f"no sequence for code {code} in mode {mode}")
@@ -165,6 +166,11 @@ def expected_edges(code, mode):
                     edges[(decision, f"{way}_{side}[{capacitor}]")] = 2
         if mode == "four" and decision <= 6:
             edges[(decision, "restore")] = 2
+        if capacitor >= 0:
+            other = "n" if outp else "p"
+            edges[(CLEAR, f"low_n_{side}[{capacitor}]")] = 1
+            edges[(CLEAR, f"ref_{other}[{capacitor}]")] = 1
+    edges[(CLEAR, "ref_d_p")] = edges[(CLEAR, "ref_d_n")] = 1
     return edges
 
 
@@ -176,7 +182,7 @@ def count_pulses(output, codes, mode):
     for line in output.splitlines():
         if match := re.fullmatch(r"edges (\d+) (\d+) (\d+) (\d+)", line):
             conversion, window, index, count = map(int, match.groups())
-            if index >= len(WATCHED) or conversion >= len(codes) or window > DECISIONS:
+            if index >= len(WATCHED) or conversion >= len(codes) or window > CLEAR:
                 raise FlowError(f"edge count out of range: {line}")
             if (conversion, window, WATCHED[index]) in observed:
                 raise FlowError(f"edge count given twice: {line}")
@@ -189,14 +195,14 @@ def count_pulses(output, codes, mode):
             raise FlowError(f"gate-level run: {line}")
     if finished != len(codes):
         raise FlowError(f"gate-level run finished {finished} of {len(codes)} conversions")
-    missing_windows = {(c, w) for c in range(len(codes)) for w in range(DECISIONS + 1)} - windows
+    missing_windows = {(c, w) for c in range(len(codes)) for w in range(CLEAR + 1)} - windows
     if missing_windows:
         raise FlowError(f"no edge counts for windows {sorted(missing_windows)[:3]}")
 
     extra = missing = 0
     for conversion, code in enumerate(codes):
         expected = expected_edges(code, mode)
-        for window in range(DECISIONS + 1):
+        for window in range(CLEAR + 1):
             for name in WATCHED:
                 difference = (observed.get((conversion, window, name), 0)
                               - expected.get((window, name), 0))

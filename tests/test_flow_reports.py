@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from midstep.flow_reports import (WATCHED, FlowError, cell_summary, check_setup, count_pulses,
+from midstep.flow_reports import (CLEAR, WATCHED, FlowError, cell_summary, check_setup, count_pulses,
                                   expected_edges, first_edge_delay, icarus_sdf, route_violations,
                                   worst_slack)
 
@@ -130,6 +130,23 @@ def test_one_step_sequence_has_no_steps_and_no_restore():
     edges = expected_edges(1023, "one")
     assert edges[(1, "ref_n[8]")] == 1 and edges[(1, "low_n_n[8]")] == 1
     assert not any(name.startswith(("q3", "half", "q1_n", "restore")) for _, name in edges)
+
+
+def test_clear_releases_the_low_ways_and_the_other_side_refs():
+    edges = {name: count for (window, name), count in expected_edges(0b1000000000, "four").items()
+             if window == CLEAR}
+    # the first decision of code 512 keeps the n side, every later one the p side
+    assert edges["low_n_n[8]"] == 1 and edges["ref_p[8]"] == 1
+    assert all(edges[f"low_n_p[{c}]"] == 1 and edges[f"ref_n[{c}]"] == 1 for c in range(8))
+    assert edges["ref_d_p"] == edges["ref_d_n"] == 1 and len(edges) == 20
+
+
+def test_glitch_at_the_clear_is_counted():
+    text = (CASES / "flow_pulses_four.log").read_text()
+    q1 = WATCHED.index("q1_n_p[8]")
+    assert f"edges 0 {CLEAR} {q1} " not in text
+    glitch = text.replace(f"window 0 {CLEAR}\n", f"edges 0 {CLEAR} {q1} 2\nwindow 0 {CLEAR}\n")
+    assert count_pulses(glitch, CODES, "four") == (1, 0)
 
 
 def test_unknown_mode_fails():

@@ -110,8 +110,14 @@ module testbench;
                  conversion, code, eoc, run, codes[conversion]);
         failures = failures + 1;
       end
-      #((conversion + 1) * period - $realtime) sample = 1'b1;
+
+      // the clear as hold falls, counted as one more window
+      #((conversion + 1) * period - $realtime) window = 11;
+      counting = 1'b1;
+      sample = 1'b1;
       #1 hold = 1'b0;
+      #20 close_window;
+      counting = 1'b0;
     end
     if (failures != 0)
       $finish(1);

@@ -8,7 +8,10 @@ set quarter_fall [expr {$ready_high + 37.90}]
 
 # quarter is the delay line's tap of ready, so both clocks share one waveform. The register
 # clocks, the sequencer decode and restore are gates on these two ports, and the clocks
-# propagate through them.
+# propagate through them. OpenSTA infers a clock-gating check only where the gated clock reaches a
+# flip-flop or a latch, so the gates of the sequencers and of restore have none. Their enables
+# are pointer bits, launched by a falling quarter 37.9 ns after ready falls and 45.8 ns before it
+# rises, and the static one_step.
 create_clock -name ready -period $cycle -waveform [list 0 $ready_high] [get_ports ready]
 create_clock -name quarter -period $cycle -waveform [list $quarter_rise $quarter_fall] \
   [get_ports quarter]
@@ -26,9 +29,10 @@ set_input_transition 0.2 [all_inputs]
 set_load 0.005 [all_outputs]
 
 # outp settles as the comparator decides, and ready follows through the ready detector 0.43 ns
-# later at slow and 0.21 ns at fast (the loop bench's circuit). outp returns low 0.27 ns (slow)
-# and 0.09 ns (fast) before ready falls. Setup is judged with the slow cells and hold with the
-# fast ones, so each takes its own corner's lead, rounded toward the worse side.
+# later at slow and 0.21 ns at fast, in a copy of the loop bench's deck that measures both edges.
+# outp returns low 0.27 ns (slow) and 0.09 ns (fast) before ready falls. Setup is judged with the
+# slow cells and hold with the fast ones, so each takes its own corner's lead, rounded toward the
+# worse side.
 set_input_delay -clock ready -max [expr {$cycle - 0.4}] [get_ports outp]
 set_input_delay -clock ready -min [expr {$ready_high - 0.1}] [get_ports outp]
 
