@@ -2,8 +2,9 @@
 import json
 import re
 
-# instance names of the sequencers as yosys flattens them for logic_power, and as the flow keeps them
-SEQUENCER = re.compile(r"^(stepped|direct)_\d+__(side_[pn]|gate)_|^(stepped|direct)\[\d\]\.(side_[pn]|gate)/")
+# sequencer instances as yosys flattens them for logic_power, and as the flow keeps them
+SEQUENCER = re.compile(r"^(stepped|direct)_\d+__(side_[pn]|gate)_"
+                       r"|^(stepped|direct)\[\d\]\.(side_[pn]|gate)/")
 BUFFERS = re.compile(r"^sg13g2_(buf|inv)_\d+$")
 OUTPUTS = ("X", "Y", "Q")
 
@@ -42,7 +43,8 @@ def sequencer_cells(cells):
     while changed:
         changed = False
         for name, (cell, pins) in cells.items():
-            if name not in members and BUFFERS.match(cell) and drivers.get(pins.get("A")) in members:
+            driver = drivers.get(pins.get("A"))
+            if name not in members and BUFFERS.match(cell) and driver in members:
                 members.add(name)
                 changed = True
     return members

@@ -1,11 +1,10 @@
-import shutil
 from pathlib import Path
 
 import pytest
 
-from midstep.flow_reports import (CLEAR, WATCHED, FlowError, cell_summary, check_setup, count_pulses,
-                                  expected_edges, first_edge_delay, icarus_sdf, route_violations,
-                                  worst_slack)
+from midstep.flow_reports import (CLEAR, WATCHED, FlowError, cell_summary, check_setup,
+                                  count_pulses, expected_edges, first_edge_delay, icarus_sdf,
+                                  route_violations, worst_slack)
 
 CASES = Path(__file__).parent / "cases"
 CODES = [0, 1023, 512, 511, 341, 682, 85, 938]

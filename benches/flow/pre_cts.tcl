@@ -17,7 +17,8 @@ proc reaches_register {net depth} {
     if {$depth < 3} {
       foreach output [$inst getITerms] {
         set next [$output getNet]
-        if {[$output isOutputSignal] && $next ne "NULL" && [reaches_register $next [expr {$depth + 1}]]} {
+        if {[$output isOutputSignal] && $next ne "NULL"
+            && [reaches_register $next [expr {$depth + 1}]]} {
           return 1
         }
       }
