@@ -40,5 +40,5 @@ foreach net [[ord::get_db_block] getNets] {
   }
 }
 puts "clock tree roots: [join $roots { }]"
-puts "clock nets left to the decode: [join $skipped { }]"
+puts "clock nets without a tree: [join $skipped { }]"
 set ::env(CTS_ARGS) [concat $::env(CTS_ARGS) [list -clk_nets [join $roots " "]]]

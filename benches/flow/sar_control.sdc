@@ -51,6 +51,7 @@ set_input_delay -clock idle 0 [get_ports {rst_n sample}]
 # every output must settle within 2 ns of the input edge that moves it, 5 % of the shortest
 # step of a capacitor (D/2). The budget counts from the clock port, so the decode from ready and
 # quarter to the way enables and restore is held to it whole. The output delay keeps the hold
-# check, that no output moves ahead of its edge.
+# check, that no output moves ahead of its edge. OpenSTA leaves the flip-flops' clear-to-output
+# arcs untimed, so the clear as hold falls is checked by the gate-level run alone.
 set_output_delay 0 -clock ready [all_outputs]
 set_max_delay 2.0 -from [get_clocks {ready quarter idle}] -to [all_outputs]
