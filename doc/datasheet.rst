@@ -111,49 +111,49 @@ otherwise, a figure was printed by ``signoff run signoff/midstep_sar.toml``, wit
      -
    * - Code error, one conversion at codes 700, 300, 512
      - four-step, through 1 kOhm
-     -      - 0
+     - 0
      - 0
      - 1
      - LSB
      - conversion
    * - Code error from the endpoint line, eight levels
      - four-step, through 1 kOhm
-     -      - 0
+     - 0
      - 0
      - 0.571
      - LSB
      - staircase
    * - Conversion time, sample falling to eoc
      - longest of three
-     -      - 2.038
+     - 2.038
      - 3.056
      - 1.634
      - us
      - conversion
    * - End-of-conversion margin before the next sample
      -
-     -      - 4.47
+     - 4.47
      - 3.45
      - 4.87
      - us
      - staircase
    * - First decision after run
      - from power-up
-     -      - 108.0
+     - 108.0
      - 160.4
      - 87.2
      - ns
      - conversion
    * - Code settled before eoc rises
      - last code bit edge to eoc, shortest of three
-     -      - 97.2
+     - 97.2
      - 144.8
      - 79.1
      - ns
      - conversion
    * - Lowest top-plate voltage
      -
-     -      - -42
+     - -42
      - -31
      - -49
      - mV
@@ -174,42 +174,42 @@ otherwise, a figure was printed by ``signoff run signoff/midstep_sar.toml``, wit
      - loop
    * - Comparator offset sigma
      - 40 seeds, largest of five common modes a seed
-     -      - 2.32
+     - 2.32
      - 2.11
      - 3.10
      - mV
      - offset
    * - Comparator decision time
      - vref/2 common mode, 1 mV, over 40 seeds
-     -      - 12.4 to 14.8
+     - 12.4 to 14.8
      - 18.1 to 20.8
      - 8.7 to 10.4
      - ns
      - offset
    * - Input way lag
      - 0.1 to 0.9 V input
-     -      - 62.9 to 67.2
+     - 62.9 to 67.2
      - 71.9 to 81.5
      - 56.5 to 59.8
      - ns
      - sampling
    * - Bootstrap gate drive above the input
      - mid-scale
-     -      - 1.07
+     - 1.07
      - 0.97
      - 1.14
      - V
      - sampling
    * - Generator tap error at the end of a conversion
      - from empty tanks, worst tap, last of four
-     -      - 0.271
+     - 0.271
      - 0.343
      - 0.173
      - %
      - generator
    * - Generator tap error before the next sample
      - 4.5 us idle
-     -      - 0.24
+     - 0.24
      - 0.34
      - 2.39
      - %
