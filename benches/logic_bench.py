@@ -8,11 +8,13 @@ import os
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from midstep.logic_figures import FigureError, read_figures, require_checked  # noqa: E402
+from midstep.logic_figures import (LOOP_COUNTS, RESET_COUNTS, FigureError,  # noqa: E402
+                                   read_loop_figures, read_reset_figures)
 
 BENCH = ROOT / "benches" / "logic"
 DESIGN = ROOT / "rtl" / "sar_control.sv"
@@ -27,11 +29,10 @@ TIMINGS = [
 ]
 RANDOM_INPUTS = 200
 
-# both ends and mid-scale, four inputs at each of 31 transitions and the random ones, in two modes
-CONVERSIONS = 2 * (7 + 4 * 31 + RANDOM_INPUTS)
-LOOP_COUNTS = ["conversions", "code_checks", "sequence_checks", "step_checks", "state_checks",
-               "restore_checks", "control_checks"]
-RESET_COUNTS = ["reset_cases", "reset_output_checks"]
+# both ends and mid-scale, four inputs at each of 31 transitions and the random ones, then eight
+# codes with a stray ready pulse at each outp level, and three codes with a ready dip, a quarter
+# dip and a ready runt at each outp level at six decisions, in two modes
+CONVERSIONS = 2 * (7 + 4 * 31 + RANDOM_INPUTS + 8 * 2 + 3 * 6 * (1 + 1 + 2))
 
 
 class BenchError(Exception):
@@ -81,23 +82,24 @@ def main():
     reset = build_reset(work)
 
     totals = dict.fromkeys(["failures"] + LOOP_COUNTS, 0)
+    start = time.monotonic()
     for name, delay, decision, reset_time, seed in TIMINGS:
         output = run([loop, f"+delay={delay}", f"+decision={decision}", f"+reset={reset_time}",
                       f"+seed={seed}", f"+random={RANDOM_INPUTS}"], work, f"loop_{name}.log")
-        figures = read_figures(output, list(totals))
-        require_checked(figures, LOOP_COUNTS)
+        figures = read_loop_figures(output)
         if figures["conversions"] != CONVERSIONS:
             raise BenchError(f"{figures['conversions']} conversions at {name} timing, "
                              f"expected {CONVERSIONS}")
         print(f"loop at {name} timing (delay {delay} ns, decision {decision} ns, reset "
               f"{reset_time} ns): {figures['failures']} failures in {figures['conversions']} "
-              "conversions")
+              f"conversions, {figures['stray_checks']} stray and {figures['runt_checks']} runt "
+              f"checks, {time.monotonic() - start:.1f} s")
+        start = time.monotonic()
         for key in totals:
             totals[key] += figures[key]
 
     output = run(["vvp", "-n", reset], work, "reset.log")
-    reset_figures = read_figures(output, ["unknown_outputs"] + RESET_COUNTS)
-    require_checked(reset_figures, RESET_COUNTS)
+    reset_figures = read_reset_figures(output)
 
     for key, value in {**totals, **reset_figures}.items():
         print(f"{key} = {value}")

@@ -4,6 +4,11 @@ import re
 LINE = re.compile(r"^\s*([a-z_]+)\s*=\s*(.*?)\s*$")
 COUNT = re.compile(r"\d+")
 
+# counts that each run of the loop testbench and the reset testbench must print above zero
+LOOP_COUNTS = ["conversions", "code_checks", "sequence_checks", "step_checks", "state_checks",
+               "restore_checks", "control_checks", "stray_checks", "runt_checks"]
+RESET_COUNTS = ["reset_cases", "reset_output_checks"]
+
 
 class FigureError(ValueError):
     """Raised when a testbench's output lacks a figure or holds one that can't be read."""
@@ -36,3 +41,17 @@ def require_checked(figures, counts):
     empty = [name for name in counts if figures.get(name, 0) <= 0]
     if empty:
         raise FigureError(f"nothing checked: {', '.join(empty)}")
+
+
+def read_loop_figures(text):
+    """failures and every loop count from one run of the loop testbench."""
+    figures = read_figures(text, ["failures"] + LOOP_COUNTS)
+    require_checked(figures, LOOP_COUNTS)
+    return figures
+
+
+def read_reset_figures(text):
+    """unknown_outputs and the reset counts from one run of the reset testbench."""
+    figures = read_figures(text, ["unknown_outputs"] + RESET_COUNTS)
+    require_checked(figures, RESET_COUNTS)
+    return figures

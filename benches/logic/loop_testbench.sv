@@ -19,6 +19,13 @@ module loop_testbench;
   localparam int LOW = 5;
   localparam int SHORT = 6;
 
+  // disturbances of a conversion
+  localparam int CLEAN = 0;
+  localparam int STRAY = 1;
+  localparam int READY_DIP = 2;
+  localparam int QUARTER_DIP = 3;
+  localparam int READY_RUNT = 4;
+
   localparam real VREF = 1.0;
   localparam real PERIOD = 8000.0;
   localparam real SAMPLE_HIGH = 1500.0;
@@ -27,6 +34,7 @@ module loop_testbench;
   localparam real DETECT = 0.3;
   localparam real SETTLE = 0.01;
   localparam real TOLERANCE = 0.02;
+  localparam real DIP = 0.3;
 
   logic       rst_n, one_step, sample, hold, ready, quarter, outp;
   logic       run, restore, eoc;
@@ -48,7 +56,7 @@ module loop_testbench;
 
   // check counts
   integer conversions, code_checks, sequence_checks, step_checks, state_checks;
-  integer restore_checks, control_checks;
+  integer restore_checks, control_checks, stray_checks, runt_checks;
 
   // analog state
   real    vin [SIDES];
@@ -77,6 +85,11 @@ module loop_testbench;
   logic   restore_level [TRACE];
   logic   run_level [TRACE];
   logic   eoc_level [TRACE];
+
+  // the disturbance of the conversion and the times it was applied at
+  integer disturbance, disturbed_decision, conversion_number;
+  logic   disturbance_level, injecting, disturbed;
+  real    runt_rise_at, runt_fall_at, runt_back_at, quarter_dip_at;
 
   function automatic string state_name(input integer value);
     case (value)
@@ -210,51 +223,70 @@ module loop_testbench;
   end
 
   // comparator and ready detector
-  initial begin : comparator
+  // A decision completes only if clk stays low for the decision time, and every rising clk resets
+  // the comparator, so a runt that goes round the delay line starts no extra decision.
+  integer clock_edges;
+
+  task automatic decide(input integer edge_number);
     logic higher_p;
+    higher_p = top(P) > top(N);
+    for (int side = 0; side < SIDES; side++)
+      for (int plate = 0; plate < PLATES; plate++)
+        if (state[side][plate] == OFF || state[side][plate] == SHORT)
+          fail($sformatf("plate %0d side %s is %s at a decision", plate, side_name(side),
+                         state_name(state[side][plate])));
+    #(decision_ns - DETECT);
+    if (clock_edges != edge_number)
+      return;
+    outp = higher_p;
+    #(DETECT);
+    if (clock_edges != edge_number)
+      return;
+    if (window && decisions < DECISIONS)
+      decided[decisions + 1] = higher_p;
+    ready = 1'b1;
+  endtask
+
+  task automatic reset_comparator();
+    #(reset_ns / 2.0) outp = 1'b0;
+    #(reset_ns / 2.0) ready = 1'b0;
+  endtask
+
+  initial begin
+    clock_edges = 0;
     forever begin
-      @(negedge clk);
-      higher_p = top(P) > top(N);
-      for (int side = 0; side < SIDES; side++)
-        for (int plate = 0; plate < PLATES; plate++)
-          if (state[side][plate] == OFF || state[side][plate] == SHORT)
-            fail($sformatf("plate %0d side %s is %s at a decision", plate, side_name(side),
-                           state_name(state[side][plate])));
-      if (window && decisions < DECISIONS)
-        decided[decisions + 1] = higher_p;
-      #(decision_ns - DETECT) outp = higher_p;
-      #(DETECT) ready = 1'b1;
+      @(clk);
+      clock_edges = clock_edges + 1;
+      if (clk)
+        fork reset_comparator(); join_none
+      else
+        fork decide(clock_edges); join_none
     end
   end
 
   initial begin
     ready = 1'b0;
     outp = 1'b0;
-    forever begin
-      @(posedge clk);
-      #(reset_ns / 2.0) outp = 1'b0;
-      #(reset_ns / 2.0) ready = 1'b0;
-    end
   end
 
   // edges of the window
   always @(posedge ready)
-    if (window) begin
+    if (window && !injecting) begin
       decisions = decisions + 1;
       if (decisions <= DECISIONS)
         ready_rise[decisions] = $realtime;
     end
 
   always @(negedge ready)
-    if (window && decisions <= DECISIONS)
+    if (window && !injecting && decisions <= DECISIONS)
       ready_fall[decisions] = $realtime;
 
   always @(posedge quarter)
-    if (window && decisions <= DECISIONS)
+    if (window && !injecting && decisions <= DECISIONS && quarter_rise[decisions] < 0.0)
       quarter_rise[decisions] = $realtime;
 
   always @(negedge quarter)
-    if (window && decisions <= DECISIONS)
+    if (window && !injecting && decisions <= DECISIONS)
       quarter_fall[decisions] = $realtime;
 
   always @(posedge hold)
@@ -333,13 +365,19 @@ module loop_testbench;
   task automatic check_window();
     integer expected_state [TRACE];
     real    expected_time [TRACE];
-    integer count, decision;
-    logic   selected, stepped, match;
+    integer count, decision, final_state, last;
+    logic   selected, stepped, match, runt, runt_last;
+    real    last_rise;
     real    times [TRACE];
     logic   levels [TRACE];
 
     conversions = conversions + 1;
     control_checks = control_checks + 1;
+    runt = disturbance == READY_DIP || disturbance == QUARTER_DIP || disturbance == READY_RUNT;
+    runt_last = disturbance == READY_RUNT && disturbed_decision == DECISIONS;
+    if (disturbance != CLEAN && !disturbed)
+      fail($sformatf("disturbance %0d at decision %0d was never applied", disturbance,
+                     disturbed_decision));
     if (decisions != DECISIONS) begin
       fail($sformatf("%0d decisions in the conversion, expected %0d", decisions, DECISIONS));
       return;
@@ -375,6 +413,22 @@ module loop_testbench;
         expected_time[count] = hold_fall_at;
         count++;
 
+        // A runt moves the ways of the capacitor being decided out of their order, so that
+        // capacitor is held only to its way before hold falls. Every other one keeps its sequence.
+        if (runt && plate == DECISIONS - 1 - disturbed_decision) begin
+          final_state = count > 2 ? LOW : REF;
+          last = trace_count[side][plate] - 1;
+          runt_checks = runt_checks + 1;
+          if (last < 1 || last >= TRACE || trace_state[side][plate][last] != OFF ||
+              !near(trace_time[side][plate][last], hold_fall_at) ||
+              trace_state[side][plate][last - 1] != final_state)
+            fail($sformatf("plate %0d side %s, decided as the disturbance came, is not at %s as hold falls",
+                           plate, side_name(side), state_name(final_state)));
+          continue;
+        end
+        if (runt)
+          runt_checks = runt_checks + 1;
+
         sequence_checks = sequence_checks + 1;
         step_checks = step_checks + count;
         match = trace_count[side][plate] == count;
@@ -395,26 +449,47 @@ module loop_testbench;
         end
       end
 
-    // restore follows ready in the first six bit cycles of four-step mode
+    // restore follows ready in the first six bit cycles of four-step mode, runts included, and
+    // falls early where a falling quarter moves the pointer past capacitor 3 while ready is high
     count = 0;
     if (!one_step)
       for (int cycle = 1; cycle <= 6; cycle++) begin
+        if (runt && cycle == disturbed_decision && disturbance == READY_RUNT) begin
+          times[count] = runt_rise_at;
+          levels[count] = 1'b1;
+          times[count + 1] = runt_fall_at;
+          levels[count + 1] = 1'b0;
+          count += 2;
+        end
         times[count] = ready_rise[cycle];
         levels[count] = 1'b1;
-        times[count + 1] = ready_fall[cycle];
-        levels[count + 1] = 1'b0;
-        count += 2;
+        count++;
+        if (runt && cycle == disturbed_decision && disturbance == READY_DIP) begin
+          times[count] = runt_fall_at;
+          levels[count] = 1'b0;
+          times[count + 1] = runt_back_at;
+          levels[count + 1] = 1'b1;
+          count += 2;
+        end
+        times[count] = runt && cycle == disturbed_decision && cycle == 6 ? quarter_dip_at
+                                                                         : ready_fall[cycle];
+        levels[count] = 1'b0;
+        count++;
       end
     restore_checks = restore_checks + count + 1;
+    if (runt)
+      runt_checks = runt_checks + 1;
     expect_edges("restore", restore_count, restore_time, restore_level, count, times, levels);
 
     // run from hold rising to the last decision, eoc from the ready falling after it to sample
+    last_rise = runt_last ? runt_rise_at : ready_rise[DECISIONS];
     times[0] = hold_rise_at;
     levels[0] = 1'b1;
-    times[1] = ready_rise[DECISIONS];
+    times[1] = last_rise;
     levels[1] = 1'b0;
     expect_edges("run", run_count, run_time, run_level, 2, times, levels);
-    times[0] = ready_fall[DECISIONS];
+    times[0] = runt_last || (disturbance == READY_DIP && disturbed_decision == DECISIONS) ?
+               runt_fall_at : ready_fall[DECISIONS];
     levels[0] = 1'b1;
     times[1] = hold_fall_at - HOLD_FALL;
     levels[1] = 1'b0;
@@ -423,17 +498,102 @@ module loop_testbench;
 
     // the code register moves only as ready rises at the last decision
     for (int index = 0; index < code_count && index < TRACE; index++)
-      if (!near(code_time[index], ready_rise[DECISIONS]))
+      if (!near(code_time[index], last_rise))
         fail($sformatf("code changed at %0.3f ns, not as ready rose at the last decision",
                        code_time[index]));
     if (code !== expected_code[9:0])
       fail($sformatf("code %0d at the next sample, expected %0d", code, expected_code));
     code_checks = code_checks + 1;
+    if (runt)
+      runt_checks = runt_checks + 1;
   endtask
 
+  // A stray ready pulse comes D/2 after ready falls at the tenth decision, with outp at the given
+  // level, and neither the code nor eoc may move. The runts are applied at the given decision:
+  // ready dips for 0.3 ns a fifth of the decision time after it rises, quarter dips for 0.3 ns
+  // D/4 after it rises, or ready pulses for a fifth of the decision time while the comparator
+  // decides. Every edge of a runt on ready goes round the delay line.
+  task automatic disturb(input integer number);
+    case (disturbance)
+      STRAY: begin
+        wait (decisions == DECISIONS);
+        @(negedge ready);
+        #(delay_ns / 2.0);
+        if (number != conversion_number)
+          return;
+        if (eoc !== 1'b1 || code !== expected_code[9:0])
+          fail($sformatf("code %0d, eoc %b before the stray pulse, expected %0d and 1", code, eoc,
+                         expected_code));
+        injecting = 1'b1;
+        outp = disturbance_level;
+        #(DETECT) ready = 1'b1;
+        #(decision_ns / 2.0) ready = 1'b0;
+        outp = 1'b0;
+        #(SETTLE) injecting = 1'b0;
+        disturbed = 1'b1;
+        stray_checks = stray_checks + 2;
+        if (code !== expected_code[9:0])
+          fail($sformatf("code %0d after a stray ready pulse at outp %b, expected %0d", code,
+                         disturbance_level, expected_code));
+        if (eoc !== 1'b1)
+          fail($sformatf("eoc fell at a stray ready pulse at outp %b", disturbance_level));
+      end
+      READY_DIP: begin
+        wait (decisions == disturbed_decision);
+        #(decision_ns / 5.0);
+        if (number != conversion_number)
+          return;
+        injecting = 1'b1;
+        runt_fall_at = $realtime;
+        ready = 1'b0;
+        #(DIP) runt_back_at = $realtime;
+        ready = 1'b1;
+        quarter_dip_at = runt_fall_at + delay_ns / 2.0;
+        #(SETTLE) injecting = 1'b0;
+        disturbed = 1'b1;
+      end
+      QUARTER_DIP: begin
+        wait (decisions == disturbed_decision);
+        @(posedge quarter);
+        #(delay_ns / 4.0);
+        if (number != conversion_number)
+          return;
+        injecting = 1'b1;
+        quarter_dip_at = $realtime;
+        quarter = 1'b0;
+        #(DIP) quarter = 1'b1;
+        #(SETTLE) injecting = 1'b0;
+        disturbed = 1'b1;
+      end
+      READY_RUNT: begin
+        wait (decisions == disturbed_decision - 1);
+        @(negedge clk);
+        #(decision_ns / 4.0);
+        if (number != conversion_number)
+          return;
+        injecting = 1'b1;
+        outp = disturbance_level;
+        #(DETECT) runt_rise_at = $realtime;
+        ready = 1'b1;
+        #(decision_ns / 5.0) runt_fall_at = $realtime;
+        ready = 1'b0;
+        outp = 1'b0;
+        quarter_dip_at = runt_fall_at + delay_ns / 2.0;
+        #(SETTLE) injecting = 1'b0;
+        disturbed = 1'b1;
+      end
+      default: ;
+    endcase
+  endtask
+
+  // The circuit can't tell a runt during the tenth decision from the decision itself, so the
+  // runt is taken as the decision. The code loads as it rises, with the last bit from outp as it
+  // then is, and the comparator's own decision after it loads nothing because finished is high.
   task automatic open_window(input integer code_value);
     window = 1'b1;
     expected_code = code_value;
+    if (disturbance == READY_RUNT && disturbed_decision == DECISIONS)
+      expected_code = {code_value[31:1], ~disturbance_level};
     decisions = 0;
     hold_rise_at = -1.0;
     hold_fall_at = -1.0;
@@ -451,6 +611,10 @@ module loop_testbench;
     run_count = 0;
     eoc_count = 0;
     code_count = 0;
+    disturbed = 1'b0;
+    conversion_number = conversion_number + 1;
+    if (disturbance != CLEAN)
+      fork disturb(conversion_number); join_none
   endtask
 
   function automatic integer ideal_code(input real difference);
@@ -464,7 +628,8 @@ module loop_testbench;
 
   // one sample period: track, hold, convert; the window is checked as the next sample falls,
   // and the last period of a mode only tracks
-  task automatic convert(input real difference, input real common, input logic last);
+  task automatic convert(input real difference, input real common, input integer kind,
+                         input integer decision, input logic level, input logic last);
     vin[P] = common + difference / 2.0;
     vin[N] = common - difference / 2.0;
     sample = 1'b1;
@@ -486,6 +651,9 @@ module loop_testbench;
         for (int plate = 0; plate < PLATES; plate++)
           charge[side] -= weight(plate) * bottom[side][plate];
       end
+      disturbance = kind;
+      disturbed_decision = decision;
+      disturbance_level = level;
       open_window(ideal_code(difference));
       #(HOLD_RISE) hold = 1'b1;
       #(PERIOD - SAMPLE_HIGH - HOLD_RISE);
@@ -508,13 +676,28 @@ module loop_testbench;
 
   real    differences [1024];
   real    commons [1024];
+  integer kinds [1024];
+  integer decision_numbers [1024];
+  logic   levels [1024];
   integer input_count;
 
-  task automatic add_input(input real difference, input real common);
+  task automatic add_case(input real difference, input real common, input integer kind,
+                          input integer decision, input logic level);
     differences[input_count] = difference;
     commons[input_count] = common;
+    kinds[input_count] = kind;
+    decision_numbers[input_count] = decision;
+    levels[input_count] = level;
     input_count = input_count + 1;
   endtask
+
+  task automatic add_input(input real difference, input real common);
+    add_case(difference, common, CLEAN, 0, 1'b0);
+  endtask
+
+  localparam int STRAY_CODES [8] = '{0, 1023, 1, 1022, 511, 512, 341, 682};
+  localparam int RUNT_CODES [3] = '{716, 341, 682};
+  localparam int RUNT_DECISIONS [6] = '{1, 4, 6, 7, 9, 10};
 
   task automatic make_inputs(input integer random_inputs);
     real difference, common;
@@ -554,6 +737,22 @@ module loop_testbench;
         common = difference / 2.0;
       add_input(difference, common);
     end
+
+    // stray ready pulses at both outp levels, at both ends, mid-scale and alternating bits
+    foreach (STRAY_CODES[index])
+      for (int level = 0; level < 2; level++)
+        add_case(centre(STRAY_CODES[index]), 0.5 * VREF, STRAY, DECISIONS, level[0]);
+
+    // runts at the first and a middle stepped capacitor, at the last one that restores, at the
+    // first direct one, at the last capacitor and at the tenth decision
+    foreach (RUNT_CODES[index])
+      foreach (RUNT_DECISIONS[decision]) begin
+        add_case(centre(RUNT_CODES[index]), 0.5 * VREF, READY_DIP, RUNT_DECISIONS[decision], 1'b0);
+        add_case(centre(RUNT_CODES[index]), 0.5 * VREF, QUARTER_DIP, RUNT_DECISIONS[decision], 1'b0);
+        for (int level = 0; level < 2; level++)
+          add_case(centre(RUNT_CODES[index]), 0.5 * VREF, READY_RUNT, RUNT_DECISIONS[decision],
+                   level[0]);
+      end
   endtask
 
   task automatic run_mode(input logic mode);
@@ -566,9 +765,10 @@ module loop_testbench;
     control_checks = control_checks + 1;
     for (int index = 0; index <= input_count; index++)
       if (index < input_count)
-        convert(differences[index], commons[index], 1'b0);
+        convert(differences[index], commons[index], kinds[index], decision_numbers[index],
+                levels[index], 1'b0);
       else
-        convert(0.0, 0.5 * VREF, 1'b1);
+        convert(0.0, 0.5 * VREF, CLEAN, 0, 1'b0, 1'b1);
   endtask
 
   initial begin
@@ -586,6 +786,13 @@ module loop_testbench;
     state_checks = 0;
     restore_checks = 0;
     control_checks = 0;
+    stray_checks = 0;
+    runt_checks = 0;
+    conversion_number = 0;
+    injecting = 1'b0;
+    disturbance = CLEAN;
+    disturbed_decision = 0;
+    disturbance_level = 1'b0;
     for (int side = 0; side < SIDES; side++) begin
       vin[side] = 0.5 * VREF;
       charge[side] = 0.0;
@@ -611,6 +818,8 @@ module loop_testbench;
       $display("state_checks = %0d", state_checks);
       $display("restore_checks = %0d", restore_checks);
       $display("control_checks = %0d", control_checks);
+      $display("stray_checks = %0d", stray_checks);
+      $display("runt_checks = %0d", runt_checks);
       $display("failures = %0d", failures);
     end
     $finish;
