@@ -365,7 +365,7 @@ module loop_testbench;
   task automatic check_window();
     integer expected_state [TRACE];
     real    expected_time [TRACE];
-    integer count, decision, final_state, last;
+    integer count, decision, final_state, final_index;
     logic   selected, stepped, match, runt, runt_last;
     real    last_rise;
     real    times [TRACE];
@@ -414,14 +414,16 @@ module loop_testbench;
         count++;
 
         // A runt moves the ways of the capacitor being decided out of their order, so that
-        // capacitor is held only to its way before hold falls. Every other one keeps its sequence.
+        // capacitor is held only to its way before hold falls. Every other one keeps its exact
+        // sequence, which also shows its select flags, because its ref way is on while they are clear.
         if (runt && plate == DECISIONS - 1 - disturbed_decision) begin
           final_state = count > 2 ? LOW : REF;
-          last = trace_count[side][plate] - 1;
+          final_index = trace_count[side][plate] - 1;
           runt_checks = runt_checks + 1;
-          if (last < 1 || last >= TRACE || trace_state[side][plate][last] != OFF ||
-              !near(trace_time[side][plate][last], hold_fall_at) ||
-              trace_state[side][plate][last - 1] != final_state)
+          if (final_index < 1 || final_index >= TRACE ||
+              trace_state[side][plate][final_index] != OFF ||
+              !near(trace_time[side][plate][final_index], hold_fall_at) ||
+              trace_state[side][plate][final_index - 1] != final_state)
             fail($sformatf("plate %0d side %s, decided as the disturbance came, is not at %s as hold falls",
                            plate, side_name(side), state_name(final_state)));
           continue;
@@ -586,9 +588,11 @@ module loop_testbench;
     endcase
   endtask
 
-  // The circuit can't tell a runt during the tenth decision from the decision itself, so the
-  // runt is taken as the decision. The code loads as it rises, with the last bit from outp as it
-  // then is, and the comparator's own decision after it loads nothing because finished is high.
+  // A ready runt before one of the first nine decisions is taken over as ready rises for the
+  // decision itself, because the pointer has not yet moved, so the code must be right. The circuit
+  // can't tell a runt during the tenth decision from the decision, so there the runt is taken as
+  // the decision. The code loads as it rises, with the last bit from outp as it then is, and the
+  // comparator's own decision after it loads nothing because finished is high.
   task automatic open_window(input integer code_value);
     window = 1'b1;
     expected_code = code_value;
