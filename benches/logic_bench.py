@@ -13,8 +13,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from midstep.logic_figures import (LOOP_COUNTS, RESET_COUNTS, FigureError,  # noqa: E402
-                                   read_loop_figures, read_reset_figures)
+from midstep.logic_figures import (LOOP_COUNTS, FigureError, read_loop_figures,  # noqa: E402
+                                   read_reset_figures)
 
 BENCH = ROOT / "benches" / "logic"
 DESIGN = ROOT / "rtl" / "sar_control.sv"
@@ -93,7 +93,7 @@ def main():
         print(f"loop at {name} timing (delay {delay} ns, decision {decision} ns, reset "
               f"{reset_time} ns): {figures['failures']} failures in {figures['conversions']} "
               f"conversions, {figures['stray_checks']} stray and {figures['runt_checks']} runt "
-              f"checks, {time.monotonic() - start:.1f} s")
+              f"checks, run in {time.monotonic() - start:.1f} s")
         start = time.monotonic()
         for key in totals:
             totals[key] += figures[key]
