@@ -209,7 +209,10 @@ new design side by side in Icarus and Verilator and compared every port.
      - silent wrong code, if ready ever rises with run low
      - The code loads only while finished is low. finished stays out of the clock, which would otherwise
        cut the clock pulse short.
-     - the reviewer's side-by-side run with stray ready pulses after the tenth decision; the logic bench
+     - the reviewer's side-by-side run with stray ready pulses after the tenth decision; the logic bench,
+       which gives eight codes a stray ready pulse after the tenth decision at each level of outp, in both
+       modes at each loop timing, and fails with a wrong code when the load condition is removed from a
+       copy of the design
    * - 21
      - A runt on ready (high, low after 1 ns, high again 0.3 ns later) reaches quarter D/2 later as a
        falling edge while ready is high. That moves the pointer, and the next capacitor's gated clock
@@ -219,4 +222,10 @@ new design side by side in Icarus and Verilator and compared every port.
      - The enables of the select flags' clocks and of the tenth decision's clock are latched while
        ready is low, so they change only before ready rises. The reviewer's runt bench gave every code
        exactly on this version (301 inputs), run again on the design as built.
-     - the reviewer's runt bench; the logic bench
+     - the reviewer's runt bench; the logic bench, which puts a dip on ready, a dip on quarter and a
+       runt on ready at decisions 1, 4, 6, 7, 9 and 10 of three codes in both modes at each loop timing,
+       checks that only the current capacitor moves and that the code is right, and fails with 716 read
+       as 768 when the enable latch is removed from a copy of the design. A runt during the tenth
+       decision is taken as that decision, because the code then loads once and the comparator's later
+       decision loads nothing, so it can cost 1 LSB, where a runt at an earlier decision is overwritten
+       by the decision that follows it.

@@ -102,12 +102,15 @@ the gate of one input-pair finger on inn instead of inp, which LVS catches.
 The command bench logic (`benches/logic_bench.py`) builds two testbenches of sar_control from source.
 The Verilator testbench closes the loop through a behavioural model of the two arrays' charge, the
 comparator and the delay line, converts the same 331 inputs in each mode at three loop timings (D of 40,
-93 and 160 ns), and checks every code and the sequence of every way enable, restore, run and eoc. The
-Icarus testbench holds rst_n low with the other inputs unknown or at either level, in 128 combinations,
-and counts the outputs that are still unknown. `signoff sim signoff/midstep_sar.toml logic` printed 0
-failures in 1986 conversions and 0 unknown outputs, in 13 s. The planted logic fault,
+93 and 160 ns), and checks every code and the sequence of every way enable, restore, run and eoc. It then
+converts eight codes with a stray ready pulse after the tenth decision at each level of outp, and three
+codes with a dip on ready, a dip on quarter and a runt on ready at six of the decisions, where only the
+capacitor being decided may move and the code and eoc must hold. The Icarus testbench holds rst_n low
+with the other inputs unknown or at either level, in 128 combinations, and counts the outputs that are
+still unknown. `signoff sim signoff/midstep_sar.toml logic` printed 0 failures in 2514 conversions, with
+192 stray-pulse and 9504 runt checks, and 0 unknown outputs, in 16 to 29 s. The planted logic fault,
 `tests/faults/sequencer_steps_swapped.patch`, swaps the quarter terms of the 3q and half decodes. Every
-code stays right, and the check of the way sequence catches it with 4965 failures.
+code stays right, and the check of the way sequence catches it with 6213 failures.
 
 The whole of `.ci/run` on a clean clone took 28 min 8 s of wall time and 195 min of CPU, within the aim
 of 30 minutes, and ended with exit status 0: SIGNOFF PASS for the comparator and the step generator, and
