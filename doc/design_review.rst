@@ -229,3 +229,7 @@ new design side by side in Icarus and Verilator and compared every port.
        decision is taken as that decision, because the code then loads once and the comparator's later
        decision loads nothing, so it can cost 1 LSB, where a runt at an earlier decision is overwritten
        by the decision that follows it.
+
+The reviewer also asked for a check on transistors that ready never rises while run is low. No bench
+measures that yet. On transistors the tenth decision is checked only through the codes and the row
+code_before_eoc of the conversion and staircase benches.
