@@ -60,6 +60,51 @@ The code is floor(512 (vinp - vinn) / vref + 512), limited to 0 and 1023. A regi
 edge of eoc captures a settled code, because the code is latched as ready rises at the tenth decision and
 eoc rises only as ready falls again.
 
+Every bench drives the pins with the timing below, and the limits are the slowest and fastest of the
+three corners in the Characteristics table, with the runs named there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - sample period
+     - 8
+     -
+     -
+     - us
+   * - sample high (tracking), as simulated
+     - 1.5
+     -
+     -
+     - us
+   * - sample falling to eoc rising (conversion time)
+     -
+     - 2.04
+     - 3.06
+     - us
+   * - code settled before eoc rises
+     - 79
+     - 97
+     -
+     - ns
+   * - eoc rising to the next sample rising
+     - 3.45
+     - 4.47
+     -
+     - us
+   * - rst_n low after the supplies are up, released before the first rising sample, as simulated
+     - 0.3
+     -
+     -
+     - us
+
+eoc falls as sample rises, and the code holds until the tenth decision of the next conversion. one_step
+must stay still from sample falling to eoc rising.
+
 Operation
 ---------
 
