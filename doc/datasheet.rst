@@ -651,6 +651,68 @@ hot, the conversions just either side of mid-scale (``signoff sim signoff/crossi
 midscale --corner fast``) give codes 511 and 513 for the centres of 511 and 512, the 1 LSB described
 above.
 
+Control logic
+-------------
+
+sar_control (``rtl/sar_control.sv``) holds the bit pointer, the SAR register and the step sequencers of
+both sides. It has no clock of its own. Its flip-flops are clocked by the loop's ready and quarter, each
+only at its own event, and its way enables are decoded from the levels of ready and quarter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Clocked by
+     - Function
+   * - passed[c], one a capacitor
+     - falling edge of quarter while the pointer is on capacitor c
+     - thermometer of the capacitors already decided, from 8 down. Its first falling quarter comes
+       before any decision and passes capacitor 8 with its flags clear, as the first decision only
+       selects a side.
+   * - select_p[c], select_n[c]
+     - rising edge of ready gated by a latch of the pointer bit, transparent while ready is low
+     - the decision for capacitor c, which side is discharged
+   * - code, finished
+     - rising edge of ready gated by a latch of passed[0], at the tenth decision
+     - the result, loaded once while finished is low
+   * - eoc
+     - falling edge of the same clock, cleared while sample is high
+     - end of conversion, about D after the code is loaded
+   * - way enables, restore, run
+     - none (decoded)
+     - ref, 3q, half, 1q and low ways of the five largest capacitors of each side from ready and quarter
+       gated by the pointer and the select flag; ref and low ways of the others; restore follows ready
+       for the first six bit cycles in four-step mode
+
+hold and rst_n clear the pointer and the select flags. The latched enables change only while ready is
+low, so a runt on ready or a falling quarter while ready is high cannot clock the next capacitor's flags
+early. A runt during the tenth decision is taken as that decision and can cost 1 LSB.
+
+The command bench logic (``benches/logic_bench.py``) builds a Verilator testbench that closes the loop
+through a behavioural model of the two arrays, the comparator and the delay line. It converts 331 inputs
+(both ends, mid-scale, four inputs at each of 31 major transitions and 200 seeded random ones) in each
+mode at three loop timings (D of 40, 93 and 160 ns), and checks every code and the sequence and timing of
+every way enable, restore, run and eoc. It then converts eight codes with a stray ready pulse after the
+tenth decision at each level of outp, and three codes with a dip on ready, a dip on quarter and a runt on
+ready at decisions 1, 4, 6, 7, 9 and 10, where only the capacitor being decided may move. An Icarus
+testbench holds rst_n low with the other inputs unknown or at either level in 128 combinations and counts
+the outputs that stay unknown.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Row
+   * - failures
+     - 0 in 2514 conversions, 192 stray-pulse and 9504 runt checks
+     - logic_bench, at most 0
+   * - unknown outputs after reset
+     - 0 in 128 cases
+     - logic_reset, at most 0
+
+The figures were printed by ``signoff sim signoff/midstep_sar.toml logic``.
+
 Layout
 ------
 
