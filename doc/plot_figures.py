@@ -4,8 +4,8 @@
 Usage: plot_figures.py RUN
 
 RUN is the folder that ``signoff run signoff/midstep_sar.toml`` leaves as
-build/signoff/midstep_sar, holding spec/BENCH/CORNER for the staircase, generator, energy,
-offset and model benches. The PNGs are written to doc/img/. Needs matplotlib.
+build/signoff/midstep_sar, holding spec/BENCH/CORNER for the staircase, generator, energy and
+model benches and spec/offset/CORNER_sample_N for the offset bench's seeds. The PNGs are written to doc/img/. Needs matplotlib.
 """
 import pathlib
 import re
@@ -95,7 +95,7 @@ def generator(run):
 
 
 def energy_split(run):
-    text = run_file(run, "energy", "typ", "run.log").read_text()
+    text = run_file(run, "energy", "typ", "command.log").read_text()
     parts = {"vref": "vref_{mode}_pj", "vddd": "vddd_{mode}_pj",
              "sequencers": "logic_sequencer_{mode}_pj"}
     values = {}
@@ -167,7 +167,7 @@ def offset_common_mode(run):
     line = re.compile(r"^offset_cm(\d+)_mv = (\S+)$", re.MULTILINE)
     figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=110)
     for corner in CORNERS:
-        logs = sorted(corner_folder(run, "offset", corner).rglob("run.log"))
+        logs = sorted((run / "spec" / "offset").glob(f"{corner}_sample_*/run.log"))
         samples = {}
         for log in logs:
             for divider, value in line.findall(log.read_text()):
@@ -181,6 +181,8 @@ def offset_common_mode(run):
         line_sigma, = axis.plot(levels, sigma, "o-", label=f"{corner} sigma")
         axis.plot(levels, mean, "x--", color=line_sigma.get_color(), label=f"{corner} mean")
     axis.set_xscale("log", base=2)
+    axis.set_xticks(levels, [f"{level * 1e3:.0f} mV" for level in levels])
+    axis.minorticks_off()
     axis.set_xlabel("input common mode (V)")
     axis.set_ylabel("offset (mV)")
     axis.set_title(f"Comparator offset over {len(logs)} seeds, extracted layout")
@@ -200,7 +202,7 @@ def main():
     energy_code(run)
     figures = {}
     for corner in CORNERS:
-        text = run_file(run, "model", corner, "run.log").read_text()
+        text = run_file(run, "model", corner, "command.log").read_text()
         match = re.search(r"^sndr_db = (\S+)$", text, re.MULTILINE)
         if not match:
             sys.exit(f"plot_figures: no sndr_db in the model run at {corner}")
