@@ -32,6 +32,10 @@ export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
   -no_insertion_delay
 export PRE_CTS_TCL = $(SAR_FLOW_DIR)/pre_cts.tcl
 
+# inputs only: each output drives one input inverter and its wire (5 fF), which the decode
+# gates drive without a buffer that would switch with every way enable
+export BUFFER_PORTS_ARGS = -inputs
+
 # tracks on the cells' grid, and no decap cells among the fillers
 export MAKE_TRACKS = $(SAR_FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(SAR_FLOW_DIR)/fastroute.tcl
