@@ -48,7 +48,7 @@ set idle [expr {($ready_high + $quarter_fall) / 2}]
 create_clock -name idle -period $cycle -waveform [list $idle [expr {$idle + $cycle / 2}]]
 set_input_delay -clock idle 0 [get_ports {rst_n sample}]
 
-# every output must settle within 2 ns of the input edge that moves it, 5 % of the shortest
+# every output must settle within 2 ns of the input edge that moves it, about 5 % of the shortest
 # step of a capacitor (D/2). The budget counts from the clock port, so the decode from ready and
 # quarter to the way enables and restore is held to it whole. The output delay keeps the hold
 # check, that no output moves ahead of its edge. OpenSTA leaves the flip-flops' clear-to-output
