@@ -713,6 +713,76 @@ the outputs that stay unknown.
 
 The figures were printed by ``signoff sim signoff/midstep_sar.toml logic``.
 
+The control logic goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform
+ihp-sg13g2, cells sg13g2_stdcell) by the command bench flow (``benches/flow.py``), on a 100 um square
+core in a 150 um die. The routed block holds 341 cells in 5151 um2, and the flow takes 2.2 minutes on
+one thread. The constraints (``benches/flow/sar_control.sdc``) describe the loop at fast, where it runs
+shortest, from ``signoff sim signoff/midstep_sar.toml loop --corner fast``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Constraint
+   * - ready
+     - clock on its port, period 162.37 ns, high for 78.64 ns
+   * - quarter
+     - clock on its port, same period, rising 38.15 ns after ready rises and falling 37.90 ns after
+       ready falls
+   * - register clocks
+     - gated from ready and quarter and propagated through the gates, the latched enables borrowing
+       time, with clock-gating checks where a gated clock reaches a flip-flop or a latch
+   * - outp
+     - settles 0.4 ns before ready rises (setup), changes no earlier than 0.1 ns before ready falls
+       (hold)
+   * - hold, one_step
+     - move at a falling ready
+   * - rst_n, sample
+     - timed from a virtual clock halfway between a falling ready and a falling quarter
+   * - outputs
+     - settle within 2 ns of the edge that moves them, counted from the clock port
+   * - derate and corners
+     - 0.95 early and 1.05 late, setup on the slow Liberty (1.08 V, 125 C), hold on the fast one
+       (1.32 V, -40 C)
+
+Clock trees are built only on ready, quarter, the tenth decision's clock and the nine decision clocks.
+Each sequencer's gated ready and quarter drive its decode directly. The constraints hold no false or
+multicycle path. OpenSTA leaves the flip-flops' clear-to-output arcs untimed, so the clear as hold falls
+is checked only by the gate-level run, and the sequencer and restore gates get no clock-gating check,
+because no register follows them. Their enables are pointer bits, which move 37.9 ns after ready falls
+and 45.8 ns before it rises.
+
+The gate-level run simulates the routed netlist in Icarus with the kit's cell models and OpenSTA's SDF
+at slow and at fast. It converts eight codes (0, 1023, 512, 511, 341, 682, 85 and 938) in both modes and
+counts every edge of the way enables and of restore, from hold rising through each decision to the clear
+as hold falls, against the expected sequence.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Row
+   * - router, DRC and antenna violations
+     - 0
+     - flow_routed, at most 0
+   * - worst setup slack at slow
+     - 0 ns
+     - flow_setup, at least 0
+   * - worst hold slack at fast
+     - 0.110 ns
+     - flow_hold, at least 0
+   * - extra or missing pulses, slow and fast, both modes
+     - 0
+     - flow_pulses, at most 0
+
+The setup slack is exactly 0 because the pointer bits reach the ten decision-enable latches while
+they are transparent, and OpenSTA gives such a latch input 0 slack. The worst setup slack on a
+flip-flop or an output is 0.13 ns (low_n_n[4]), the select flags capture outp with 0.26 ns to spare,
+and the clock-gating checks behind the latches have about 45 ns. The hold figure is the clock-gating
+hold of capacitor 8's decision gate. The figures were printed by ``signoff sim
+signoff/midstep_sar.toml flow``.
+
 Layout
 ------
 
