@@ -87,8 +87,9 @@ unless the line says otherwise.
      - The pointer advances on the ungated quarter's falling edge while ready is low, and only the
        select flag is captured as ready rises. The low way's decode holds one term true across every
        pointer change.
-     - logic smoke test in ngspice, which shows the order in RTL only; the gate-level run of the routed
-       netlist with annotated delays is not built yet and stands under flow in signoff/pending
+     - the logic bench, which checks the order and timing of every way enable and restore in RTL; the
+       project's row flow_pulses, a gate-level run of the routed netlist with OpenSTA's delays at slow
+       and fast that counts every edge of the way enables and restore over eight codes in both modes
    * - 12
      - Judging the offset at one common mode lets a larger offset at the first decisions pass.
      - can hide a match failure
