@@ -49,12 +49,15 @@ Rows of the specification, four-step mode:
 | resolve, resolve_stretch, agree | | model | not built | not built | not built |
 | logic_bench, failures of the self-checking logic bench, from `signoff sim signoff/midstep_sar.toml logic` | at most 0 | logic | 0 | | |
 | logic_reset, outputs unknown after reset in Icarus, from the same run | at most 0 | logic | 0 | | |
-| flow_routed, flow_setup, flow_hold | | | not built | | |
+| flow_routed, router, DRC and antenna violations of the routed control logic, from `signoff sim signoff/midstep_sar.toml flow` | at most 0 | flow | 0 | | |
+| flow_setup, worst setup slack at the slow Liberty with a 5 % derate, same run | at least 0 | flow | 0 ns | | |
+| flow_hold, worst hold slack at the fast Liberty with a 5 % derate, same run | at least 0 | flow | 0.110 ns | | |
 
 The project's own rows:
 
 | Row | Limit | Bench | typ | slow | fast |
 |---|---|---|---|---|---|
+| flow_pulses, extra or missing pulses on the way enables and restore, routed netlist with annotated delays at slow and fast, same run | at most 0 | flow | 0 | | |
 | code_before_eoc, code settled before eoc rises | at least 20 ns | conversion | 97.2 ns | 144.8 ns | 79.1 ns |
 | cosim_conversion, cosim_staircase, reports of the logic ahead of the analog time at no input edge of an accepted time point | at most 0 | conversion, staircase | 0 | 0 | 0 |
 | sampling_oxide, largest held gate-source or gate-drain voltage | at most 1.6 V | sampling | 1.251 V | 1.203 V | 1.322 V |
@@ -137,7 +140,8 @@ Both install the Python packages of `requirements.txt` and build the control log
 ## Tools
 
 The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Yosys, Icarus Verilog, OpenSTA (`sta`),
-Magic and KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages of `requirements.txt`, and `signoff`, the
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), Magic and KLayout, the
+IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages of `requirements.txt`, and `signoff`, the
 sign-off command that judges every figure against the specification. `signoff run
 signoff/midstep_sar.toml` ends in one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in `signoff/pending`, with its reason.
