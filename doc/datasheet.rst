@@ -314,8 +314,10 @@ Energy per conversion in four-step mode, over the same eight levels in both mode
 their working levels, integrated at the bench sources over whole sample periods. The typ column is from
 ``signoff run signoff/midstep_sar.toml``, and slow and fast from ``signoff sim signoff/midstep_sar.toml
 energy --corner slow,fast``, which no row uses outside typ. The logic parts are OpenSTA report_power
-estimates on the kit's typical Liberty at every corner, because the kit gives the control logic no
-Liberty at the transistor corners here.
+estimates of the routed netlist with its extracted parasitics, which the energy bench routes itself
+through the flow of the Control logic section. They take the activity of a gate-level run at the bit
+timing measured in the four-step run and the kit's typical Liberty at every corner, because the kit
+gives the control logic no Liberty at the transistor corners here.
 
 .. list-table::
    :header-rows: 1
@@ -336,56 +338,61 @@ Liberty at the transistor corners here.
      - 4.47
      - pJ
    * - sequencer instances
-     - 1.90
-     - 1.89
-     - 1.90
+     - 2.66
+     - 2.66
+     - 2.66
      - pJ
    * - counted for the saving, four-step
-     - 21.14
-     - 22.33
-     - 22.12
+     - 21.91
+     - 23.09
+     - 22.89
      - pJ
    * - counted for the saving, one-step
-     - 27.96
-     - 30.42
-     - 27.25
+     - 28.24
+     - 30.70
+     - 27.53
      - pJ
    * - saving
-     - 24.39
-     - 26.62
-     - 18.82
+     - 22.42
+     - 24.78
+     - 16.85
      - %
    * - vdda (comparator, ready detector, delay line, sampling switch)
      - 8.82
      - 5.78
      - 18.12
      - pJ
-   * - SAR register instances
-     - 27.59
-     - 27.51
-     - 27.62
+   * - SAR register instances, with the clock trees and buffers of its inputs
+     - 23.43
+     - 23.41
+     - 23.44
      - pJ
    * - logic leakage
-     - 0.35
-     - 0.35
-     - 0.35
+     - 0.57
+     - 0.57
+     - 0.57
      - pJ
    * - total, four-step
-     - 57.90
-     - 55.96
-     - 68.21
+     - 54.72
+     - 52.85
+     - 65.01
      - pJ
    * - total power at 125 kS/s
-     - 7.24
-     - 7.00
-     - 8.53
+     - 6.84
+     - 6.61
+     - 8.13
      - uW
 
-The register figure holds about 12 pJ of a clock-pin group that OpenSTA counts twice for the kit's
-flip-flop. The saving of 24.4% at typ meets the row of 15% and misses the stretch goal of 25%. On the
-schematic, with estimated parasitics, it was 28.99%. The drawn generator's control wiring, its flying
-plates and its thick-oxide bootstraps raise the four-step vddd and vref parts, which the pending list
-records.
+The SAR register is clocked only at its own decisions (Control logic). Its figure was 27.59 pJ with
+every flip-flop clocked by every edge of ready or quarter, and 11.58 pJ after the change, both from the
+synthesized netlist, which leaves the nets that the ports drive without a driver. In the routed block
+the clock trees on ready and quarter take 7.1 pJ, the root buffers of the nine decision clocks 1.3 pJ,
+the placement buffers 2.3 pJ and the input buffers 0.6 pJ, and the register's own cells with their
+wiring 11.8 pJ. The routed sequencers draw 2.66 pJ against 1.90 pJ synthesized, which takes the saving
+at typ from 24.39 % to 22.42 %. It meets the row of 15 % and misses the stretch goal of 25 %. On the
+schematic generator with estimated parasitics it was 28.99 %. The drawn generator's control wiring, its
+flying plates and its thick-oxide bootstraps raise the four-step vddd and vref parts, which the pending
+list records.
 
 At fast the vdda part is about twice the typical one. Per-device currents of a conversion run at fast and
 at typ show that most of the difference flows during the conversion, as through current of the delay
