@@ -74,26 +74,26 @@ against at most 30 ns, and the generator's worst tap error with its tanks preset
 ADC's the planted circuit fault.
 
 Energy per conversion at typ, over the same eight levels in both modes (the logic parts are OpenSTA
-report_power estimates on the kit's typical Liberty):
+report_power estimates of the routed netlist with its parasitics, which the energy bench routes itself):
 
 | Part | four-step | one-step |
 |---|---|---|
 | vref | 16.56 pJ | 27.16 pJ |
 | vddd transistors (bottom-switch and generator drivers) | 2.68 pJ | 0.20 pJ |
-| sequencer instances | 1.90 pJ | 0.60 pJ |
-| counted for the saving | 21.14 pJ | 27.96 pJ |
+| sequencer instances | 2.66 pJ | 0.88 pJ |
+| counted for the saving | 21.91 pJ | 28.24 pJ |
 | vdda (comparator, ready detector, delay line, sampling switch) | 8.82 pJ | 8.84 pJ |
-| SAR register instances | 27.59 pJ | 27.51 pJ |
-| logic leakage | 0.35 pJ | 0.35 pJ |
-| total | 57.90 pJ, 7.24 uW | |
+| SAR register instances, with the clock trees and buffers of its inputs | 23.43 pJ | 23.29 pJ |
+| logic leakage | 0.57 pJ | 0.56 pJ |
+| total | 54.72 pJ, 6.84 uW | |
 
 The saving misses the stretch goal of 25%. On the schematic with estimated parasitics it was 28.99%; the
-drawn generator's wiring, plates and thick-oxide bootstraps raise the four-step vref and vddd parts. The
-SAR register's figure is OpenSTA's report_power, which holds about 12 pJ of a double-counted clock-pin
-group of the kit's flip-flop (design note "Control logic: flip-flop clock energy in OpenSTA"); the plan
-budgets 7 pJ for it. The energy split at slow and fast, device voltages, nodes against the rails, the
-crossings of the ranges and the layouts are in the datasheet. Everything that is not met or not built yet
-is listed in `signoff/pending`.
+drawn generator's wiring, plates and thick-oxide bootstraps raise the four-step vref and vddd parts, and
+the routed sequencers draw 2.66 pJ against 1.90 pJ synthesized. The SAR register is clocked only at its
+own decisions. Synthesized, it drew 27.59 pJ before that change and 11.58 pJ after it; routed, its clock
+trees and input buffers add the rest. The energy split at slow and fast, device voltages, nodes against
+the rails, the crossings of the ranges and the layouts are in the datasheet. Everything that is not met
+or not built yet is listed in `signoff/pending`.
 
 The planted circuit fault, `tests/faults/hold_gate_long_switches.patch` (a fault of the whole ADC's
 configuration), makes the hold gate take its delay from its two switching pull-up devices, made long,
