@@ -1,0 +1,340 @@
+import math
+
+import numpy as np
+import pytest
+
+from midstep import model
+from midstep.charge import Network, conventional_energy, monotonic_energy
+from midstep.measure import MeasureError, ideal_code
+from midstep.spectrum import histogram_linearity, linearity, power_spectrum, sndr_db, spectrum_dbfs
+from midstep.spice_text import (cap_area_density, evaluate, mismatch_header, read_figures,
+                                read_subckt)
+
+KIT = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
+
+
+def quantized_sine(count=4096, cycles=2039, dbfs=-0.5, noise=0.0, seed=5):
+    rng = np.random.default_rng(seed)
+    phase = 2 * np.pi * cycles * np.arange(count) / count
+    level = 512 * 10 ** (dbfs / 20) * np.sin(phase) + 512 + noise * rng.standard_normal(count)
+    return np.clip(np.floor(level), 0, 1023)
+
+
+# charge bookkeeping
+
+def test_source_charging_a_capacitor_delivers_cv2():
+    network = Network()
+    network.capacitor("a", "gnd", 2e-12)
+    network.source("gnd", 0.0)
+    network.source("vref", 1.5)
+    network.settle([("a", "vref")])
+    assert network.energy["vref"] == pytest.approx(2e-12 * 1.5 ** 2)
+    assert network.v("a") == pytest.approx(1.5)
+
+
+def test_charge_sharing_keeps_charge():
+    network = Network()
+    network.capacitor("a", "gnd", 1e-12)
+    network.capacitor("b", "gnd", 3e-12)
+    network.source("gnd", 0.0)
+    network.source("vref", 1.0)
+    network.settle([("a", "vref")])
+    network.settle([("a", "b")])
+    assert network.v("b") == pytest.approx(0.25)
+    assert network.energy["vref"] == pytest.approx(1e-12)
+
+
+def test_links_between_sources_raise():
+    network = Network()
+    network.source("gnd", 0.0)
+    network.source("vref", 1.0)
+    with pytest.raises(MeasureError):
+        network.settle([("gnd", "vref")])
+
+
+def test_conventional_three_bit_energy():
+    assert conventional_energy(3) == pytest.approx(8.75)
+
+
+def test_monotonic_ten_bit_energy():
+    assert monotonic_energy(10) == pytest.approx(255.5)
+
+
+# mismatch
+
+def test_unit_of_the_array():
+    assert model.unit_capacitance(8.2) == pytest.approx(100.86e-15 + 1.312e-15)
+    assert model.unit_sigma(8.2 ** 2) == pytest.approx(0.01 / 8.2)
+    with pytest.raises(MeasureError):
+        model.unit_sigma(0)
+
+
+def test_binary_weighted_dnl_lands_near_the_estimate():
+    sigma = 0.002
+    rng = np.random.default_rng(7)
+    widths = []
+    for _ in range(4000):
+        weights = np.array([512, 256, 128, 64, 32, 16, 8, 4, 2, 1, 1], dtype=float)
+        caps = weights + np.sqrt(weights) * sigma * rng.standard_normal(weights.size)
+        widths.append(caps[0] - caps[1:].sum())
+    estimate = model.dnl_sigma_estimate(10, sigma)
+    assert np.std(widths) == pytest.approx(estimate, rel=0.06)
+
+
+def test_monotonic_dnl_from_the_model():
+    # each side's levels are ratios to its own total, which halves the weight of its largest capacitor
+    sigma = 0.002
+    worst = []
+    for draw in range(300):
+        rng = np.random.default_rng(draw)
+        sides = {side: model.draw_side(rng, sigma) for side in "pn"}
+        worst.append(linearity(model.transition_levels(sides, 1.0))[0])
+    figure = np.std(worst, axis=0).max()
+    assert figure == pytest.approx(math.sqrt(2 ** 8) * sigma, rel=0.12)
+    assert figure < model.dnl_sigma_estimate(10, sigma)
+
+
+def test_transition_levels_ideal_and_signs():
+    sides = {side: model.draw_side(np.random.default_rng(1), 0.0) for side in "pn"}
+    levels = model.transition_levels(sides, 1.0)
+    assert levels == pytest.approx((np.arange(1, 1024) - 512) / 512, abs=1e-12)
+    sides["p"][0] += 1.0
+    shifted = model.transition_levels(sides, 1.0)
+    # a larger b256 on side p moves the transition into code 256 down, and the one into 768 not at all
+    assert shifted[255] < levels[255]
+    assert shifted[767] == pytest.approx(levels[767])
+
+
+# conversion
+
+def ideal_params(**changes):
+    timing = model.Timing(200e-9, 25e-9, 50e-9, 10e-9)
+    settling = model.settling_matrix(timing, [[1e-9] * 4] * 5 + [[1e-9]] * 4, 1.0)
+    values = dict(vref=1.0, sigma_unit=0.0, top_parasitic=0.0, noise=0.0,
+                  offset_levels=[0.5, 0.03125], offsets=[0.0, 0.0], lag_levels=[0.1, 0.9],
+                  lags=[0.0, 0.0], settling=settling, temperature_c=-273.15 + 1e-9)
+    values.update(changes)
+    return model.ErrorModel(**values)
+
+
+def test_convert_matches_the_ideal_code_both_signs():
+    params = ideal_params()
+    sides = {side: model.draw_side(np.random.default_rng(1), 0.0) for side in "pn"}
+    vdiff = np.array([-0.9, -0.3, -0.004, 0.004, 0.3, 0.9]) + 0.5 / 512
+    codes = model.convert(0.5 + vdiff / 2, 0.5 - vdiff / 2, sides, params, np.random.default_rng(2))
+    assert list(codes) == [ideal_code(value, 1.0) for value in vdiff]
+
+
+def test_convert_offset_shifts_codes_down():
+    # a trip point above zero (inp must exceed inn by it) reads the top plates' difference as lower
+    params = ideal_params(offsets=[4 / 512, 4 / 512])
+    sides = {side: model.draw_side(np.random.default_rng(1), 0.0) for side in "pn"}
+    vdiff = np.array([0.2 + 0.5 / 512])
+    codes = model.convert(0.5 + vdiff / 2, 0.5 - vdiff / 2, sides, params, np.random.default_rng(2))
+    assert codes[0] == ideal_code(vdiff[0], 1.0) + 4
+
+
+def test_settling_residue():
+    timing = model.Timing(200e-9, 25e-9, 50e-9, 10e-9)
+    matrix = model.settling_matrix(timing, [[10e-9] * 4] * 5 + [[10e-9]] * 4, 1.0)
+    # the last step of b256 starts at 125 ns and the next decision is read at 155 ns
+    expected = 0.25 * sum(math.exp(-(155e-9 - start) / 10e-9) for start in (0, 25e-9, 100e-9, 125e-9))
+    assert matrix[0, 1] == pytest.approx(expected)
+    assert matrix[0, 2] < matrix[0, 1]
+    assert matrix[5, 6] == pytest.approx(math.exp(-15.5))
+    with pytest.raises(MeasureError):
+        model.settling_matrix(timing, [[1e-9]] * 9, 1.0)
+    with pytest.raises(MeasureError):
+        model.Timing(100e-9, 25e-9, 60e-9, 10e-9)
+
+
+def test_sndr_record_picks_the_lowest_draw():
+    params = ideal_params(sigma_unit=0.02, noise=1e-4)
+    figures, worst = model.sndr_record(params, draws=4)
+    assert figures.size == 4
+    assert sndr_db(worst, 2039) == pytest.approx(figures.min())
+    assert figures.min() < figures.max()
+
+
+def test_interpolations_take_either_order():
+    assert model.offset_at(0.3, [0.5, 0.1], [2.0, 1.0]) == pytest.approx(1.5)
+    assert model.offset_at(0.3, [0.1, 0.5], [1.0, 2.0]) == pytest.approx(1.5)
+    with pytest.raises(MeasureError):
+        model.offset_at(0.3, [0.1], [1.0])
+    assert model.lag_at(0.5, [0.1, 0.9], [10e-9, 20e-9]) == pytest.approx(15e-9)
+
+
+def test_sampling_lag_bends_the_record():
+    # a lag that rises evenly with level cancels between the sides, and a bowed one does not
+    levels = [0.1, 0.5, 0.9]
+    flat = model.sndr_record(ideal_params(lag_levels=levels, lags=[50e-9] * 3), draws=1)[0][0]
+    even = model.sndr_record(ideal_params(lag_levels=levels, lags=[20e-9, 70e-9, 120e-9]), draws=1)[0][0]
+    bowed = model.sndr_record(ideal_params(lag_levels=levels, lags=[120e-9, 20e-9, 120e-9]), draws=1)[0][0]
+    assert even == pytest.approx(flat, abs=0.3)
+    assert bowed < flat - 3
+
+
+def test_ktc_noise():
+    assert model.ktc_noise(1e-12, 27) == pytest.approx(64.36e-6, rel=1e-3)
+
+
+def test_integrated_white_noise():
+    density = 20e-9
+    frequency = np.logspace(0, 12, 4000)
+    sigma = model.integrated_noise(frequency, np.full(frequency.size, density), 10e-9)
+    assert sigma == pytest.approx(density / math.sqrt(2 * 10e-9), rel=0.02)
+    longer = model.integrated_noise(frequency, np.full(frequency.size, density), 40e-9)
+    assert longer == pytest.approx(sigma / 2, rel=0.02)
+    with pytest.raises(MeasureError):
+        model.integrated_noise(frequency[::-1], np.full(frequency.size, density), 10e-9)
+    with pytest.raises(MeasureError):
+        model.integrated_noise(frequency, np.full(frequency.size, np.nan), 10e-9)
+
+
+def test_device_capacitances():
+    junctions = {"1": (20.0, 2.0), "2": (2.0, 2.0), "3": (2.0, 40.0)}
+    area, edge, junction, perimeter = 10e-15, 0.4e-15, 0.8e-15, 0.02e-15
+
+    def gate(length):
+        return 10 * (length * area + edge) * 1.2
+
+    def drain(label):
+        return (junctions[label][0] * junction + junctions[label][1] * perimeter + 1e-15) * 1.2
+
+    charges = {"gate_short": gate(0.13), "gate_long": gate(2.0)}
+    charges.update({f"junction_{label}": drain(label) for label in junctions})
+    entry = model.device_capacitances(charges, 1.2, 0.13, 2.0, junctions)
+    assert entry["gate_area"] == pytest.approx(area)
+    assert entry["gate_edge"] == pytest.approx(edge)
+    assert entry["junction_area"] == pytest.approx(junction)
+    assert entry["junction_perimeter"] == pytest.approx(perimeter)
+    charges["gate_long"] = charges["gate_short"] / 2
+    with pytest.raises(MeasureError):
+        model.device_capacitances(charges, 1.2, 0.13, 2.0, junctions)
+
+
+def test_conversion_events_follow_the_code():
+    events = model.conversion_events(0b1010000000, True)
+    final = events[-1][0]
+    assert final["n"]["xsw8"] == "low" and final["p"]["xsw8"] == "ref"
+    assert final["p"]["xsw7"] == "low" and final["n"]["xsw7"] == "ref"
+    assert sum(1 for ways, _, _ in events if "3q" in ways["p"].values() or "3q" in ways["n"].values()) == 5
+    assert events[0][2] and not events[1][2]
+    phases = [phase for _, phase, _ in events]
+    assert phases.count("a") > 0
+    one = model.conversion_events(0b1010000000, False)
+    assert all(phase == "b" for _, phase, _ in one)
+    assert not any("3q" in ways["p"].values() for ways, _, _ in one)
+
+
+# spectrum and linearity
+
+def test_sndr_of_a_quantized_sine():
+    assert sndr_db(quantized_sine(), 2039) == pytest.approx(61.46, abs=0.3)
+
+
+def test_sndr_with_known_noise():
+    amplitude = 512 * 10 ** (-0.5 / 20)
+    for noise in (2.0, 4.0):
+        phase = 2 * np.pi * 2039 * np.arange(4096) / 4096
+        codes = amplitude * np.sin(phase) + noise * np.random.default_rng(3).standard_normal(4096)
+        expected = 10 * np.log10(amplitude ** 2 / 2 / noise ** 2)
+        assert sndr_db(codes, 2039) == pytest.approx(expected, abs=0.3)
+
+
+def test_sndr_rejects_bad_records():
+    with pytest.raises(MeasureError):
+        sndr_db(quantized_sine(), 3000)
+    with pytest.raises(MeasureError):
+        sndr_db(quantized_sine()[:-1], 2039)
+    with pytest.raises(MeasureError):
+        sndr_db([1.0, np.nan] * 8, 3)
+    with pytest.raises(MeasureError):
+        sndr_db(np.sin(2 * np.pi * 5 * np.arange(64) / 64), 5)
+    with pytest.raises(MeasureError):
+        power_spectrum("garbled")
+
+
+def test_full_scale_sine_is_zero_dbfs():
+    codes = 512 * np.sin(2 * np.pi * 101 * np.arange(1024) / 1024)
+    assert spectrum_dbfs(codes, 1024)[101] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_linearity_of_a_wide_code():
+    levels = np.arange(1, 16, dtype=float)
+    levels[8:] += 0.5
+    dnl, inl = linearity(levels)
+    lsb = (levels[-1] - levels[0]) / 14
+    assert dnl[7] == pytest.approx(1.5 / lsb - 1)
+    assert dnl[0] == pytest.approx(1 / lsb - 1)
+    assert inl[0] == pytest.approx(0) and inl[-1] == pytest.approx(0)
+    assert inl[8] > 0
+    with pytest.raises(MeasureError):
+        linearity(levels[::-1])
+
+
+def test_histogram_linearity_of_a_wide_code():
+    ramp = np.linspace(0, 16, 16 * 400, endpoint=False)
+    edges = np.arange(1, 16, dtype=float)
+    edges[5] -= 0.5
+    codes = np.searchsorted(edges, ramp, side="right")
+    dnl, inl = histogram_linearity(codes, 4)
+    # the transition into code 6 comes half an LSB early, so code 5 is narrow and code 6 wide
+    assert dnl[4] == pytest.approx(-0.5, abs=0.02)
+    assert dnl[5] == pytest.approx(0.5, abs=0.02)
+    assert inl[4] < 0
+    with pytest.raises(MeasureError):
+        histogram_linearity(np.where(codes == 7, 8, codes), 4)
+    with pytest.raises(MeasureError):
+        histogram_linearity(codes + 0.5, 4)
+
+
+# reading SPICE text
+
+def test_read_figures():
+    text = "lag_0p1_ns          =  4.5e+01 from= 0 to= 1\ndecide_ns = 13.7\nnoise\n"
+    assert read_figures(text, ["lag_0p1_ns", "decide_ns"]) == {"lag_0p1_ns": 45.0, "decide_ns": 13.7}
+    with pytest.raises(MeasureError):
+        read_figures(text, ["lag_0p3_ns"])
+    with pytest.raises(MeasureError):
+        read_figures("decide_ns = failed\n", ["decide_ns"])
+
+
+def test_read_subckt_and_parameters():
+    text = "\n".join([
+        ".subckt cell a b weight=4", ".param width={2e-6*weight}",
+        "xm a g b b sg13_lv_nmos w={width} l=0.13u", "+ ad=1p", "c1 a b 2f", ".ends cell", ""])
+    ports, elements, parameters = read_subckt(text, "cell")
+    assert ports == ["a", "b"]
+    assert evaluate(elements[0][3]["w"], parameters) == pytest.approx(8e-6)
+    assert evaluate(elements[0][3]["w"], dict(parameters, weight=1.0)) == pytest.approx(2e-6)
+    assert elements[0][3]["ad"] == pytest.approx(1e-12)
+    assert elements[1][3]["value"] == pytest.approx(2e-15)
+    with pytest.raises(MeasureError):
+        read_subckt(text, "other")
+    with pytest.raises(MeasureError):
+        read_subckt(text.replace(".ends cell", ""), "cell")
+
+
+def header(cap="cap_typ"):
+    return "\n".join([
+        f".lib {KIT}/cornerMOSlv.lib mos_tt", f".lib {KIT}/cornerMOShv.lib mos_tt",
+        f".lib {KIT}/cornerRES.lib res_typ", f".lib {KIT}/cornerCAP.lib {cap}",
+        ".option seed=1 method=gear reltol=1e-4", ".temp 27"])
+
+
+def test_mismatch_header():
+    text = mismatch_header(header(), 13)
+    assert "mos_tt_mismatch" in text and "res_typ_mismatch" in text and "cap_typ_mismatch" in text
+    assert "seed=13 " in text and "seed=1 " not in text
+    with pytest.raises(MeasureError):
+        mismatch_header(".option seed=1\n", 13)
+
+
+def test_cap_area_at_the_corners():
+    assert cap_area_density(header()) == pytest.approx(1.5e-15)
+    assert cap_area_density(header("cap_bcs")) == pytest.approx(0.9 * 1.5e-15)
+    with pytest.raises(MeasureError):
+        cap_area_density(header("cap_nokit"))
+    with pytest.raises(MeasureError):
+        cap_area_density(".temp 27\n")
