@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/midstep_sar.toml
 GENERATED := ip/cap_array.spice ip/dac_side.spice ip/midstep_sar.spice
 
-.PHONY: all setup netlists test conversion crossings signoff pending clean
+.PHONY: all setup netlists test conversion crossings records signoff pending clean
 
 all: netlists logic layout
 
@@ -44,6 +44,12 @@ crossings: setup all
 	signoff sim $(CROSSING_CONFIG) staircase --corner ss_hot_low || status=1; \
 	signoff sim $(CROSSING_CONFIG) rails --corner typ,slow,fast -j 3 || status=1; \
 	exit $$status
+
+# linearity over every code and a 65536-point spectrum from the model, with its block runs at typ
+RECORDS_CONFIG := signoff/records/records.toml
+
+records: setup all
+	signoff sim $(RECORDS_CONFIG) records --corner typ
 
 signoff: setup all
 	signoff run $(CONFIG)

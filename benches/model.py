@@ -228,6 +228,47 @@ def switches_deck(header, netlist):
     return "\n".join(lines), [f"r_{name}_ohm" for name in names]
 
 
+IDLE_CODE = 0b1010101010
+
+
+def idle_deck(header, netlist):
+    """Arrays, bottom switches and generator held between conversions, for their static currents.
+
+    The switched capacitors of IDLE_CODE sit on vss through their low ways and the rest on vref, the
+    generator waits in phase b with its tanks and flying capacitors at their working levels.
+    """
+    lines = ["midstep-sar model bench, idle currents of the arrays, bottom switches and generator",
+             f".include {header}", f".include {netlist}", f".include {ROOT / 'ip' / 'dac_side.spice'}",
+             "vvref vref 0 {vref}", "vvddd vddd 0 {vdd}", "vrestore restore 0 0",
+             "vin in 0 {vref/2}", "vboost boost 0 0"]
+    for side in "pn":
+        low = [((IDLE_CODE >> (9 - bit)) & 1) == (side == "n") for bit in range(9)]
+
+        def level(on):
+            return "vddd" if on else "0"
+
+        ports = [level(not bit) for bit in low]
+        ports += [level(False)] * 5 + [level(False)] * 5
+        ports += [level(True)] * 5
+        ports += [level(not bit) for bit in low]
+        ports += [level(True)]
+        lines.append(f"rtop{side} top{side} 0 1g")
+        lines.append(f"xdac{side} top{side} in boost vref v3q vhalf v1q vddd 0 " + " ".join(ports)
+                     + " dac_side")
+    lines += ["xgen vref v3q vhalf v1q restore vddd 0 step_generator",
+              ".ic v(v3q)={0.75*vref} v(vhalf)={0.5*vref} v(v1q)={0.25*vref}",
+              "+ v(xgen.fly1_top)={0.5*vref} v(xgen.fly1_bottom)=0",
+              "+ v(xgen.fly2_top)={0.5*vref} v(xgen.fly2_bottom)={0.25*vref}",
+              "+ v(xgen.fly3_top)={vref} v(xgen.fly3_bottom)={0.75*vref}",
+              ".control", "set num_threads=1", "tran 1n 600n uic",
+              "meas tran idle_vddd avg i(vvddd) from=300n to=600n",
+              "meas tran idle_vref avg i(vvref) from=300n to=600n",
+              "let vddd_na = -idle_vddd*1e9", "let vref_na = -idle_vref*1e9",
+              'echo "idle_vddd_na = $&vddd_na"', 'echo "idle_vref_na = $&vref_na"',
+              "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 def plain_deck(path, header, netlist, control=None):
     """A deck of benches/ completed with the header and netlist, $ROOT filled in."""
     lines = path.read_text().replace("$ROOT", str(ROOT)).splitlines()
@@ -395,6 +436,7 @@ def run(runner, folder, long_records, started, vdd, vref, temperature, header, n
     for divider in NOISE_LEVELS:
         runner.add(f"noise_cm{divider}", noise_deck(header, netlist, divider))
     runner.add("integration", integration_deck(header, netlist))
+    runner.add("idle", idle_deck(header, netlist))
     runner.add("loop", plain_deck(ROOT / "benches" / "loop.sp", header, netlist))
     runner.add("sampling", plain_deck(ROOT / "benches" / "sampling.sp", header, netlist,
                                       [".control", "set num_threads=1", "run", "quit", ".endc", ".end"]))
@@ -458,6 +500,11 @@ def run(runner, folder, long_records, started, vdd, vref, temperature, header, n
     ideal = model.Circuit(netlists, devices, vref, vdd, True, cap_area)
     top_parasitic = built.top_parasitic("p")
     print(f"top_parasitic_ff = {top_parasitic * 1e15:.4g}")
+    idle = read_figures(runner.wait(["idle"])[0], ["idle_vddd_na", "idle_vref_na"])
+    for key, value in idle.items():
+        print(f"{key} = {value:.4g}")
+    leakage = {"vref": idle["idle_vref_na"] * 1e-9 * vref * PERIOD * 1e12,
+               "vddd": idle["idle_vddd_na"] * 1e-9 * vdd * PERIOD * 1e12}
     energies = {}
     for name, circuit in (("built", built), ("ideal", ideal)):
         for mode, four_step in (("four", True), ("one", False)):
@@ -465,6 +512,8 @@ def run(runner, folder, long_records, started, vdd, vref, temperature, header, n
             result = model.conversion_energy(circuit, CODES, vref, four_step)[1:]
             vref_part = np.mean([entry["vref"] + entry["taps"] for entry in result]) * 1e12
             vddd_part = np.mean([entry["vddd"] for entry in result]) * 1e12
+            vref_part += leakage["vref"]
+            vddd_part += leakage["vddd"]
             energies[name, mode] = vref_part + vddd_part
             print(f"model_vref_{mode}_{name}_pj = {vref_part:.4g}")
             print(f"model_vddd_{mode}_{name}_pj = {vddd_part:.4g}")
