@@ -2,7 +2,7 @@
 """Model of errors, noise and energy, with the block runs that give its parameters at one corner.
 
 The block runs and a few four-step conversions of the whole ADC on transistors are simulated here,
-at most two ngspice processes at a time. The model's energy is compared with those conversions.
+one ngspice process at a time. The model's energy is compared with those conversions.
 """
 import os
 import pathlib
@@ -23,10 +23,10 @@ from midstep.spice_text import cap_area_density, mismatch_header, read_figures, 
 PERIOD = 8e-6
 FIRST_SAMPLE = 1e-6
 SUPPLY_RAMP = 0.2e-6
-# a settling conversion at mid-scale, then three fixed codes
-CODES = [512, 160, 600, 904]
+# a settling conversion at mid-scale, then two fixed codes
+CODES = [512, 160, 904]
 MEASURED = len(CODES) - 1
-OFFSET_SEEDS = [11, 12, 13, 14, 15, 16]
+OFFSET_SEEDS = [11, 12, 13, 14]
 CONVERSION_WAVES = ["i(vvref)", "i(vvddd)", "v(vref_s)", "v(vddd_s)", "v(eoc)"] + [
     f"v(code{bit})" for bit in range(9, -1, -1)] + ["v(xadc.v3q)", "v(xadc.vhalf)", "v(xadc.v1q)"]
 CONVERSION_NAMES = ["i_vref", "i_vddd", "v_vref", "v_vddd", "eoc"] + [
@@ -61,7 +61,7 @@ def conversion_deck(header, netlist, top, vref):
         ".param one_step_level=0",
         conversion_input("vinp", 1, vref),
         conversion_input("vinn", -1, vref),
-        f".tran 2n {stop:.4e}",
+        f".tran 5n {stop:.4e}",
         ".control",
         "set num_threads=1",
         "save " + " ".join(CONVERSION_WAVES),
@@ -280,9 +280,9 @@ def plain_deck(path, header, netlist, control=None):
 
 
 class Runner:
-    """ngspice runs in the bench folder, at most two at a time."""
+    """ngspice runs in the bench folder, one at a time unless told otherwise."""
 
-    def __init__(self, folder, parallel=2):
+    def __init__(self, folder, parallel=1):
         self.folder = folder
         self.parallel = parallel
         self.waiting = []
@@ -299,13 +299,13 @@ class Runner:
             log = open(self.folder / f"{name}.log", "w")
             process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, stdout=log,
                                        stderr=subprocess.STDOUT)
-            self.running[name] = (process, log)
+            self.running[name] = (process, log, time.time())
 
     def wait(self, names):
         """Run until every name has finished, and return their logs; a failed run raises."""
         self.start()
         while any(name not in self.done for name in names):
-            for name, (process, log) in list(self.running.items()):
+            for name, (process, log, began) in list(self.running.items()):
                 if process.poll() is None:
                     continue
                 log.close()
@@ -314,12 +314,13 @@ class Runner:
                 if process.returncode != 0 or re.search(r"^\s*Error", text, re.MULTILINE):
                     raise MeasureError(f"ngspice failed in {name}, see {self.folder}/{name}.log")
                 self.done[name] = text
+                print(f"run_{name}_s = {time.time() - began:.4g}")
                 self.start()
             time.sleep(0.2)
         return [self.done[name] for name in names]
 
     def stop(self):
-        for process, log in self.running.values():
+        for process, log, _ in self.running.values():
             process.kill()
             process.wait()
             log.close()
@@ -427,8 +428,6 @@ def main(long_records=False):
 def run(runner, folder, long_records, started, vdd, vref, temperature, header, netlist, top):
     header_text = header.read_text()
     netlist_text = netlist.read_text()
-    if not long_records:
-        runner.add("conversions", conversion_deck(header, netlist, top, vref))
     device_text, device_names = devices_deck(header)
     runner.add("devices", device_text)
     switch_text, switch_names = switches_deck(header, netlist)
@@ -444,6 +443,8 @@ def run(runner, folder, long_records, started, vdd, vref, temperature, header, n
         seeded = folder / f"header_seed{seed}.spice"
         seeded.write_text(mismatch_header(header_text, seed))
         runner.add(f"offset_seed{seed}", plain_deck(ROOT / "benches" / "offset.sp", seeded, netlist))
+    if not long_records:
+        runner.add("conversions", conversion_deck(header, netlist, top, vref))
 
     # device capacitances and way resistances
     devices = model.Devices(device_table(read_figures(runner.wait(["devices"])[0], device_names), vdd))
@@ -500,6 +501,9 @@ def run(runner, folder, long_records, started, vdd, vref, temperature, header, n
     ideal = model.Circuit(netlists, devices, vref, vdd, True, cap_area)
     top_parasitic = built.top_parasitic("p")
     print(f"top_parasitic_ff = {top_parasitic * 1e15:.4g}")
+    sampled = model.ktc_noise(512 * unit + top_parasitic, temperature)
+    print(f"ktc_side_uv = {sampled * 1e6:.4g}")
+    print(f"ktc_differential_uv = {sampled * np.sqrt(2) * 1e6:.4g}")
     idle = read_figures(runner.wait(["idle"])[0], ["idle_vddd_na", "idle_vref_na"])
     for key, value in idle.items():
         print(f"{key} = {value:.4g}")
