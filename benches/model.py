@@ -23,8 +23,8 @@ from midstep.spice_text import cap_area_density, mismatch_header, read_figures, 
 PERIOD = 8e-6
 FIRST_SAMPLE = 1e-6
 SUPPLY_RAMP = 0.2e-6
-# a settling conversion at mid-scale, then two fixed codes
-CODES = [512, 160, 904]
+# a settling conversion at mid-scale, then the measured code
+CODES = [512, 160]
 MEASURED = len(CODES) - 1
 OFFSET_SEEDS = [11, 12, 13, 14]
 CONVERSION_WAVES = ["i(vvref)", "i(vvddd)", "v(vref_s)", "v(vddd_s)", "v(eoc)"] + [
@@ -329,7 +329,7 @@ class Runner:
 
 LAG_LEVELS = [0.1, 0.3, 0.5, 0.7, 0.9]
 OFFSET_DIVIDERS = [2, 4, 8, 16, 32]
-SNDR_DRAWS = 20
+SNDR_SEEDS = range(1, 21)
 DNL_DRAWS = 100
 TABLE_CODES = list(range(16, 1024, 32))
 
@@ -350,16 +350,6 @@ def transistor_figures(columns, vdd):
     return figures
 
 
-def read_noise(path):
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"{path}: can't read ({error})") from None
-    if table.shape[1] != 2 or table.shape[0] < 20:
-        raise MeasureError(f"{path}: expected a frequency and a density column")
-    return table[:, 0], table[:, 1]
-
-
 def write_table(path, heading, rows):
     lines = ["# " + heading]
     lines += [" ".join(f"{value:.6g}" for value in row) for row in rows]
@@ -374,8 +364,8 @@ def steady_energy(circuit, code, vref, four_step, repeats=3):
 def records(params, folder, offset_sets):
     """Long records of the model: linearity over every code and a 65536-point spectrum."""
     worst = None
-    for draw in range(SNDR_DRAWS):
-        rng = np.random.default_rng(1 + draw)
+    for draw in SNDR_SEEDS:
+        rng = np.random.default_rng(draw)
         sides = {side: model.draw_side(rng, params.sigma_unit, params.unit) for side in "pn"}
         dnl, inl = linearity(model.transition_levels(sides, params.vref, params.top_parasitic))
         figure = max(np.abs(dnl).max(), np.abs(inl).max())
@@ -389,7 +379,7 @@ def records(params, folder, offset_sets):
                  for code in range(inl.size)])
 
     # ramp histogram of the same draw, with noise, offset and the sampling lag
-    rng = np.random.default_rng(1 + draw)
+    rng = np.random.default_rng(draw)
     sides = {side: model.draw_side(rng, params.sigma_unit, params.unit) for side in "pn"}
     ramp = np.linspace(-1.002, 1.002, 1024 * 512) * params.vref
     codes = model.convert(params.vref / 2 + ramp / 2, params.vref / 2 - ramp / 2, sides, params,
@@ -398,7 +388,7 @@ def records(params, folder, offset_sets):
     print(f"records_histogram_dnl_worst_lsb = {np.abs(dnl).max():.4g}")
     print(f"records_histogram_inl_worst_lsb = {np.abs(inl).max():.4g}")
 
-    figures, worst_codes = model.sndr_record(params, draws=SNDR_DRAWS, count=65536, cycles=32749,
+    figures, worst_codes = model.sndr_record(params, SNDR_SEEDS, count=65536, cycles=32749,
                                              offset_sets=offset_sets)
     print(f"records_sndr_long_db = {figures.min():.4g}")
     power = spectrum_dbfs(worst_codes, 2 ** model.BITS)
@@ -458,7 +448,7 @@ def run(runner, folder, long_records, started, vdd, vref, temperature, header, n
     runner.wait([f"noise_cm{divider}" for divider in NOISE_LEVELS])
     noise = {}
     for divider in NOISE_LEVELS:
-        frequency, density = read_noise(folder / f"noise_cm{divider}.dat")
+        frequency, density = model.read_noise(folder / f"noise_cm{divider}.dat")
         noise[divider] = model.integrated_noise(frequency, density, integration * 1e-9)
         print(f"noise_density_cm{divider}_nv = {np.interp(1e6, frequency, density) * 1e9:.4g}")
         print(f"noise_estimate_cm{divider}_uv = {noise[divider] * 1e6:.4g}")
@@ -548,7 +538,7 @@ def run(runner, folder, long_records, started, vdd, vref, temperature, header, n
                               [vref / divider for divider in OFFSET_DIVIDERS], curves[0], LAG_LEVELS,
                               [lags[name] * 1e-9 for name in lag_names], settling, temperature, unit,
                               noise_levels=[vref / int(divider) for divider in NOISE_LEVELS])
-    figures, worst = model.sndr_record(params, draws=SNDR_DRAWS, offset_sets=curves)
+    figures, worst = model.sndr_record(params, SNDR_SEEDS, offset_sets=curves)
     widths = []
     for draw in range(DNL_DRAWS):
         rng = np.random.default_rng(1000 + draw)

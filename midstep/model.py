@@ -71,6 +71,17 @@ def integrated_noise(frequency, density, integration_time):
     return float(math.sqrt(np.trapezoid(density ** 2 * weight, frequency)))
 
 
+def read_noise(path):
+    """Frequency in Hz and input-referred density in V/sqrt(Hz) from a wrdata file of .noise."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: can't read ({error})") from None
+    if table.shape[1] != 2 or table.shape[0] < 20:
+        raise MeasureError(f"{path}: expected a frequency and a density column")
+    return table[:, 0], table[:, 1]
+
+
 def offset_at(common_mode, levels, offsets):
     """Comparator offset at each common mode, interpolated between measured levels, in V."""
     levels = np.asarray(levels, dtype=float)
@@ -226,22 +237,26 @@ def sampled_sine(count, cycles, amplitude, vref, frequency, params):
     return result
 
 
-def sndr_record(params, draws=20, count=4096, cycles=2039, rate=125e3, dbfs=-0.5, seed=1,
+def sndr_record(params, seeds=range(1, 21), count=4096, cycles=2039, rate=125e3, dbfs=-0.5,
                 offset_sets=None):
-    """SNDR of a coherent sine record for each seeded mismatch draw, in dB, with the worst codes.
+    """SNDR of a coherent sine record for each seeded mismatch draw, in dB, with the lowest draw's codes.
 
-    offset_sets lists offset-against-common-mode curves, one a comparator seed, used in turn.
+    Each seed draws both arrays and the noise. offset_sets lists offset-against-common-mode curves,
+    one a comparator seed, and a draw takes curve seed mod their count.
     """
     from midstep.spectrum import sndr_db
 
+    seeds = list(seeds)
+    if not seeds:
+        raise MeasureError("an SNDR record needs one or more seeds")
     amplitude = params.vref * 10 ** (dbfs / 20)
     vinp, vinn = sampled_sine(count, cycles, amplitude, params.vref, rate, params)
     figures = []
     worst = None
-    for draw in range(draws):
-        rng = np.random.default_rng(seed + draw)
+    for seed in seeds:
+        rng = np.random.default_rng(seed)
         sides = {side: draw_side(rng, params.sigma_unit, params.unit) for side in "pn"}
-        offsets = None if offset_sets is None else offset_sets[draw % len(offset_sets)]
+        offsets = None if offset_sets is None else offset_sets[seed % len(offset_sets)]
         codes = convert(vinp, vinn, sides, params, rng, offsets)
         figure = sndr_db(codes, cycles)
         figures.append(figure)

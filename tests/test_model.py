@@ -148,12 +148,17 @@ def test_settling_residue():
         model.Timing(100e-9, 25e-9, 60e-9, 10e-9)
 
 
-def test_sndr_record_picks_the_lowest_draw():
+def test_sndr_record_picks_the_lowest_draw_in_either_order():
     params = ideal_params(sigma_unit=0.02, noise=1e-4)
-    figures, worst = model.sndr_record(params, draws=4)
+    figures, worst = model.sndr_record(params, [1, 2, 3, 4])
     assert figures.size == 4
+    assert figures.min() < figures.max() - 0.5
     assert sndr_db(worst, 2039) == pytest.approx(figures.min())
-    assert figures.min() < figures.max()
+    backwards, worst_backwards = model.sndr_record(params, [4, 3, 2, 1])
+    assert backwards == pytest.approx(figures[::-1])
+    assert np.array_equal(worst_backwards, worst)
+    with pytest.raises(MeasureError):
+        model.sndr_record(params, [])
 
 
 def test_interpolations_take_either_order():
@@ -167,9 +172,9 @@ def test_interpolations_take_either_order():
 def test_sampling_lag_bends_the_record():
     # a lag that rises evenly with level cancels between the sides, and a bowed one does not
     levels = [0.1, 0.5, 0.9]
-    flat = model.sndr_record(ideal_params(lag_levels=levels, lags=[50e-9] * 3), draws=1)[0][0]
-    even = model.sndr_record(ideal_params(lag_levels=levels, lags=[20e-9, 70e-9, 120e-9]), draws=1)[0][0]
-    bowed = model.sndr_record(ideal_params(lag_levels=levels, lags=[120e-9, 20e-9, 120e-9]), draws=1)[0][0]
+    flat = model.sndr_record(ideal_params(lag_levels=levels, lags=[50e-9] * 3), [1])[0][0]
+    even = model.sndr_record(ideal_params(lag_levels=levels, lags=[20e-9, 70e-9, 120e-9]), [1])[0][0]
+    bowed = model.sndr_record(ideal_params(lag_levels=levels, lags=[120e-9, 20e-9, 120e-9]), [1])[0][0]
     assert even == pytest.approx(flat, abs=0.3)
     assert bowed < flat - 3
 
@@ -189,6 +194,23 @@ def test_integrated_white_noise():
         model.integrated_noise(frequency[::-1], np.full(frequency.size, density), 10e-9)
     with pytest.raises(MeasureError):
         model.integrated_noise(frequency, np.full(frequency.size, np.nan), 10e-9)
+
+
+def test_read_noise(tmp_path):
+    frequency = np.logspace(1, 10, 40)
+    path = tmp_path / "noise.dat"
+    np.savetxt(path, np.column_stack([frequency, np.full(40, 30e-9)]))
+    read_frequency, density = model.read_noise(path)
+    assert read_frequency == pytest.approx(frequency)
+    assert density == pytest.approx(np.full(40, 30e-9))
+    with pytest.raises(MeasureError):
+        model.read_noise(tmp_path / "missing.dat")
+    path.write_text("1 2\n3 garbled\n")
+    with pytest.raises(MeasureError):
+        model.read_noise(path)
+    np.savetxt(path, np.column_stack([frequency, frequency, frequency]))
+    with pytest.raises(MeasureError):
+        model.read_noise(path)
 
 
 def test_device_capacitances():
