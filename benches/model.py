@@ -120,40 +120,36 @@ def device_table(figures, vdd):
     return table
 
 
-NOISE_LEVELS = {"2": 2, "32": 32}
+NOISE_DIVIDERS = [2, 32]
+# drain levels at the middle of four equal parts of the ramp from vss to vdd/3
+RAMP_FRACTIONS = [0.125, 0.375, 0.625, 0.875]
 
 
-def noise_deck(header, netlist, divider):
-    """Comparator in evaluation with its drains held at vdd/3 through noiseless resistors."""
-    return "\n".join([
-        f"midstep-sar model bench, comparator noise at vref/{divider} common mode",
-        f".include {header}",
-        f".include {netlist}",
-        "vvdd vdda 0 {vdd}",
-        "vvss vss 0 0",
-        "vclk clk 0 0",
-        "ven en 0 {vdd}",
-        f"vcm cm 0 {{vref/{divider}}}",
-        "vin inp cm dc 0 ac 1",
-        "vinn inn cm 0",
-        "xdut inp inn clk en outp outn vdda vss comparator",
-        "* ngspice has no periodic noise analysis, so the integrator's drains are held at a third",
-        "* of vdd, the end of integration in the transient, and the density is read there",
-        "vhold hold 0 {vdd/3}",
-        "rhold_p xdut.drain_p hold 10k noisy=0",
-        "rhold_n xdut.drain_n hold 10k noisy=0",
-        "cout_p outp vss 2f",
-        "cout_n outn vss 2f",
-        ".control",
-        "set num_threads=1",
-        "noise v(xdut.drain_p, xdut.drain_n) vin dec 20 10 10g",
-        "setplot noise1",
-        f"wrdata noise_cm{divider}.dat inoise_spectrum",
-        "quit",
-        ".endc",
-        ".end",
-        "",
-    ])
+def noise_deck(header, netlist, divider, vdd):
+    """Comparator in evaluation at vref/divider common mode, its drains held at points of their ramp.
+
+    Each drain is held by a source whose current a noiseless unit transresistance turns into the
+    output voltage, so onoise is the differential drain current noise in A/sqrt(Hz) and inoise the
+    input-referred density in V/sqrt(Hz).
+    """
+    lines = [f"midstep-sar model bench, comparator noise at vref/{divider} common mode",
+             f".include {header}", f".include {netlist}",
+             "vvdd vdda 0 {vdd}", "vvss vss 0 0", "vclk clk 0 0", "ven en 0 {vdd}",
+             f"vcm cm 0 {{vref/{divider}}}", "vin inp cm dc 0 ac 1", "vinn inn cm 0",
+             "xdut inp inn clk en outp outn vdda vss comparator",
+             "vhold_p xdut.drain_p 0 {vdd/3}", "vhold_n xdut.drain_n 0 {vdd/3}",
+             "hsense_p sense_p 0 vhold_p 1", "hsense_n sense_n 0 vhold_n 1",
+             "cout_p outp vss 2f", "cout_n outn vss 2f",
+             ".control", "set num_threads=1"]
+    for index, fraction in enumerate(RAMP_FRACTIONS):
+        level = fraction * vdd / 3
+        lines += [f"alter vhold_p dc = {level:.6f}", f"alter vhold_n dc = {level:.6f}",
+                  "noise v(sense_p, sense_n) vin dec 20 10 10g",
+                  f"setplot noise{2 * index + 1}",
+                  f"wrdata noise_cm{divider}_in{index}.dat inoise_spectrum",
+                  f"wrdata noise_cm{divider}_out{index}.dat onoise_spectrum"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
 
 
 def integration_deck(header, netlist):
@@ -422,8 +418,8 @@ def run(runner, folder, long_records, started, vdd, vref, temperature, header, n
     runner.add("devices", device_text)
     switch_text, switch_names = switches_deck(header, netlist)
     runner.add("switches", switch_text)
-    for divider in NOISE_LEVELS:
-        runner.add(f"noise_cm{divider}", noise_deck(header, netlist, divider))
+    for divider in NOISE_DIVIDERS:
+        runner.add(f"noise_cm{divider}", noise_deck(header, netlist, divider, vdd))
     runner.add("integration", integration_deck(header, netlist))
     runner.add("idle", idle_deck(header, netlist))
     runner.add("loop", plain_deck(ROOT / "benches" / "loop.sp", header, netlist))
@@ -445,11 +441,20 @@ def run(runner, folder, long_records, started, vdd, vref, temperature, header, n
 
     # comparator noise, an estimate
     integration = read_figures(runner.wait(["integration"])[0], ["integration_ns"])["integration_ns"]
-    runner.wait([f"noise_cm{divider}" for divider in NOISE_LEVELS])
+    runner.wait([f"noise_cm{divider}" for divider in NOISE_DIVIDERS])
     noise = {}
-    for divider in NOISE_LEVELS:
-        frequency, density = model.read_noise(folder / f"noise_cm{divider}.dat")
+    for divider in NOISE_DIVIDERS:
+        spectra = [[model.read_noise(folder / f"noise_cm{divider}_{kind}{index}.dat")
+                    for index in range(len(RAMP_FRACTIONS))] for kind in ("out", "in")]
+        frequency = spectra[0][0][0]
+        if any(not np.array_equal(entry[0], frequency) for kind in spectra for entry in kind):
+            raise MeasureError(f"noise spectra at vref/{divider} differ in frequency")
+        density = model.ramp_noise_density([entry[1] for entry in spectra[0]],
+                                           [entry[1] for entry in spectra[1]])
         noise[divider] = model.integrated_noise(frequency, density, integration * 1e-9)
+        for index, entry in enumerate(spectra[1]):
+            print(f"noise_density_cm{divider}_point{index}_nv = "
+                  f"{np.interp(1e6, frequency, entry[1]) * 1e9:.4g}")
         print(f"noise_density_cm{divider}_nv = {np.interp(1e6, frequency, density) * 1e9:.4g}")
         print(f"noise_estimate_cm{divider}_uv = {noise[divider] * 1e6:.4g}")
     comparator_noise = max(noise.values())
@@ -534,10 +539,10 @@ def run(runner, folder, long_records, started, vdd, vref, temperature, header, n
     settling = model.settling_matrix(timing, taus, vref)
     print(f"settling_worst_uv = {settling.max() * 1e6:.4g}")
     params = model.ErrorModel(vref, sigma_unit, top_parasitic,
-                              [noise[divider] for divider in NOISE_LEVELS],
+                              [noise[divider] for divider in NOISE_DIVIDERS],
                               [vref / divider for divider in OFFSET_DIVIDERS], curves[0], LAG_LEVELS,
                               [lags[name] * 1e-9 for name in lag_names], settling, temperature, unit,
-                              noise_levels=[vref / int(divider) for divider in NOISE_LEVELS])
+                              noise_levels=[vref / divider for divider in NOISE_DIVIDERS])
     figures, worst = model.sndr_record(params, SNDR_SEEDS, offset_sets=curves)
     widths = []
     for draw in range(DNL_DRAWS):

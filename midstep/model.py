@@ -71,6 +71,28 @@ def integrated_noise(frequency, density, integration_time):
     return float(math.sqrt(np.trapezoid(density ** 2 * weight, frequency)))
 
 
+def ramp_noise_density(current_noise, input_noise):
+    """Input-referred density of an integrator whose operating point moves along a ramp, in V/sqrt(Hz).
+
+    current_noise[k] and input_noise[k] are the drain current density (A/sqrt(Hz)) and the
+    input-referred density (V/sqrt(Hz)) with the drains held at the k-th of N points equally spaced
+    in time. The integrated charge then has the noise sum_k S_i,k T/N against a signal
+    sum_k gm_k T/N, with gm_k = current_noise[k] / input_noise[k], so the density is
+    sqrt(N sum_k S_i,k) / sum_k gm_k.
+    """
+    current = np.atleast_2d(np.asarray(current_noise, dtype=float))
+    referred = np.atleast_2d(np.asarray(input_noise, dtype=float))
+    if current.shape != referred.shape or current.shape[0] < 1:
+        raise MeasureError("current and input-referred noise need one row a ramp point each")
+    if not (np.all(np.isfinite(current)) and np.all(np.isfinite(referred))):
+        raise MeasureError("noise densities must be finite")
+    if np.any(referred <= 0) or np.any(current < 0):
+        raise MeasureError("noise densities must be positive")
+    gain = current / referred
+    count = current.shape[0]
+    return np.sqrt(count * np.sum(current ** 2, axis=0)) / np.sum(gain, axis=0)
+
+
 def read_noise(path):
     """Frequency in Hz and input-referred density in V/sqrt(Hz) from a wrdata file of .noise."""
     try:

@@ -196,6 +196,22 @@ def test_integrated_white_noise():
         model.integrated_noise(frequency, np.full(frequency.size, np.nan), 10e-9)
 
 
+def test_ramp_noise_density():
+    # equal points give the density of one point
+    same = model.ramp_noise_density([[2e-12, 4e-12]] * 4, [[20e-9, 40e-9]] * 4)
+    assert same == pytest.approx([20e-9, 40e-9])
+    # gains of 1 and 3 uS with equal current noise: sqrt(2 * 2) / 4 of the current density
+    mixed = model.ramp_noise_density([[1e-12], [1e-12]], [[1e-6], [1e-12 / 3e-6]])
+    assert mixed == pytest.approx([1e-12 * 2 / 4e-6])
+    assert model.ramp_noise_density([[1e-12], [1e-12]], [[1e-12 / 3e-6], [1e-6]]) == pytest.approx(mixed)
+    with pytest.raises(MeasureError):
+        model.ramp_noise_density([[1e-12], [1e-12]], [[1e-6]])
+    with pytest.raises(MeasureError):
+        model.ramp_noise_density([[1e-12]], [[0.0]])
+    with pytest.raises(MeasureError):
+        model.ramp_noise_density([[np.nan]], [[1e-6]])
+
+
 def test_read_noise(tmp_path):
     frequency = np.logspace(1, 10, 40)
     path = tmp_path / "noise.dat"
