@@ -60,6 +60,51 @@ The code is floor(512 (vinp - vinn) / vref + 512), limited to 0 and 1023. A regi
 edge of eoc captures a settled code, because the code is latched as ready rises at the tenth decision and
 eoc rises only as ready falls again.
 
+Every bench drives the pins with the timing below, and the limits are the slowest and fastest of the
+three corners in the Characteristics table, with the runs named there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - sample period
+     - 8
+     -
+     -
+     - us
+   * - sample high (tracking), as simulated
+     - 1.5
+     -
+     -
+     - us
+   * - sample falling to eoc rising (conversion time)
+     -
+     - 2.04
+     - 3.06
+     - us
+   * - code settled before eoc rises
+     - 79
+     - 97
+     -
+     - ns
+   * - eoc rising to the next sample rising
+     - 3.45
+     - 4.47
+     -
+     - us
+   * - rst_n low after the supplies are up, released before the first rising sample, as simulated
+     - 0.3
+     -
+     -
+     - us
+
+eoc falls as sample rises, and the code holds until the tenth decision of the next conversion. one_step
+must stay still from sample falling to eoc rising.
+
 Operation
 ---------
 
@@ -111,49 +156,49 @@ otherwise, a figure was printed by ``signoff run signoff/midstep_sar.toml``, wit
      -
    * - Code error, one conversion at codes 700, 300, 512
      - four-step, through 1 kOhm
-     -      - 0
+     - 0
      - 0
      - 1
      - LSB
      - conversion
    * - Code error from the endpoint line, eight levels
      - four-step, through 1 kOhm
-     -      - 0
+     - 0
      - 0
      - 0.571
      - LSB
      - staircase
    * - Conversion time, sample falling to eoc
      - longest of three
-     -      - 2.038
+     - 2.038
      - 3.056
      - 1.634
      - us
      - conversion
    * - End-of-conversion margin before the next sample
      -
-     -      - 4.47
+     - 4.47
      - 3.45
      - 4.87
      - us
      - staircase
    * - First decision after run
      - from power-up
-     -      - 108.0
+     - 108.0
      - 160.4
      - 87.2
      - ns
      - conversion
    * - Code settled before eoc rises
      - last code bit edge to eoc, shortest of three
-     -      - 97.2
+     - 97.2
      - 144.8
      - 79.1
      - ns
      - conversion
    * - Lowest top-plate voltage
      -
-     -      - -42
+     - -42
      - -31
      - -49
      - mV
@@ -174,42 +219,42 @@ otherwise, a figure was printed by ``signoff run signoff/midstep_sar.toml``, wit
      - loop
    * - Comparator offset sigma
      - 40 seeds, largest of five common modes a seed
-     -      - 2.32
+     - 2.32
      - 2.11
      - 3.10
      - mV
      - offset
    * - Comparator decision time
      - vref/2 common mode, 1 mV, over 40 seeds
-     -      - 12.4 to 14.8
+     - 12.4 to 14.8
      - 18.1 to 20.8
      - 8.7 to 10.4
      - ns
      - offset
    * - Input way lag
      - 0.1 to 0.9 V input
-     -      - 62.9 to 67.2
+     - 62.9 to 67.2
      - 71.9 to 81.5
      - 56.5 to 59.8
      - ns
      - sampling
    * - Bootstrap gate drive above the input
      - mid-scale
-     -      - 1.07
+     - 1.07
      - 0.97
      - 1.14
      - V
      - sampling
    * - Generator tap error at the end of a conversion
      - from empty tanks, worst tap, last of four
-     -      - 0.271
+     - 0.271
      - 0.343
      - 0.173
      - %
      - generator
    * - Generator tap error before the next sample
      - 4.5 us idle
-     -      - 0.24
+     - 0.24
      - 0.34
      - 2.39
      - %
@@ -605,6 +650,68 @@ there). Two of them fall in the fourth bit cycle, where the logic took quarter's
 hot, the conversions just either side of mid-scale (``signoff sim signoff/crossings/crossings.toml
 midscale --corner fast``) give codes 511 and 513 for the centres of 511 and 512, the 1 LSB described
 above.
+
+Control logic
+-------------
+
+sar_control (``rtl/sar_control.sv``) holds the bit pointer, the SAR register and the step sequencers of
+both sides. It has no clock of its own. Its flip-flops are clocked by the loop's ready and quarter, each
+only at its own event, and its way enables are decoded from the levels of ready and quarter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Clocked by
+     - Function
+   * - passed[c], one a capacitor
+     - falling edge of quarter while the pointer is on capacitor c
+     - thermometer of the capacitors already decided, from 8 down. Its first falling quarter comes
+       before any decision and passes capacitor 8 with its flags clear, as the first decision only
+       selects a side.
+   * - select_p[c], select_n[c]
+     - rising edge of ready gated by a latch of the pointer bit, transparent while ready is low
+     - the decision for capacitor c, which side is discharged
+   * - code, finished
+     - rising edge of ready gated by a latch of passed[0], at the tenth decision
+     - the result, loaded once while finished is low
+   * - eoc
+     - falling edge of the same clock, cleared while sample is high
+     - end of conversion, about D after the code is loaded
+   * - way enables, restore, run
+     - none (decoded)
+     - ref, 3q, half, 1q and low ways of the five largest capacitors of each side from ready and quarter
+       gated by the pointer and the select flag; ref and low ways of the others; restore follows ready
+       for the first six bit cycles in four-step mode
+
+hold and rst_n clear the pointer and the select flags. The latched enables change only while ready is
+low, so a runt on ready or a falling quarter while ready is high cannot clock the next capacitor's flags
+early. A runt during the tenth decision is taken as that decision and can cost 1 LSB.
+
+The command bench logic (``benches/logic_bench.py``) builds a Verilator testbench that closes the loop
+through a behavioural model of the two arrays, the comparator and the delay line. It converts 331 inputs
+(both ends, mid-scale, four inputs at each of 31 major transitions and 200 seeded random ones) in each
+mode at three loop timings (D of 40, 93 and 160 ns), and checks every code and the sequence and timing of
+every way enable, restore, run and eoc. It then converts eight codes with a stray ready pulse after the
+tenth decision at each level of outp, and three codes with a dip on ready, a dip on quarter and a runt on
+ready at decisions 1, 4, 6, 7, 9 and 10, where only the capacitor being decided may move. An Icarus
+testbench holds rst_n low with the other inputs unknown or at either level in 128 combinations and counts
+the outputs that stay unknown.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Row
+   * - failures
+     - 0 in 2514 conversions, 192 stray-pulse and 9504 runt checks
+     - logic_bench, at most 0
+   * - unknown outputs after reset
+     - 0 in 128 cases
+     - logic_reset, at most 0
+
+The figures were printed by ``signoff sim signoff/midstep_sar.toml logic``.
 
 Layout
 ------
