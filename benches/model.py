@@ -225,18 +225,20 @@ def switches_deck(header, netlist):
 
 
 IDLE_CODE = 0b1010101010
+RESTORE_PERIOD = 200e-9
 
 
-def idle_deck(header, netlist):
-    """Arrays, bottom switches and generator held between conversions, for their static currents.
+def idle_deck(header, netlist, generator):
+    """Arrays and bottom switches held between conversions, with the generator or with ideal taps.
 
-    The switched capacitors of IDLE_CODE sit on vss through their low ways and the rest on vref, the
-    generator waits in phase b with its tanks and flying capacitors at their working levels.
+    The switched capacitors of IDLE_CODE sit on vss through their low ways and the rest on vref. The
+    generator is cycled through six restore pulses and then waits in phase b, and its currents are
+    read after that. With ideal taps the currents that the taps deliver are read as well.
     """
-    lines = ["midstep-sar model bench, idle currents of the arrays, bottom switches and generator",
+    title = "generator" if generator else "ideal taps"
+    lines = [f"midstep-sar model bench, idle currents of the arrays and bottom switches with {title}",
              f".include {header}", f".include {netlist}", f".include {ROOT / 'ip' / 'dac_side.spice'}",
-             "vvref vref 0 {vref}", "vvddd vddd 0 {vdd}", "vrestore restore 0 0",
-             "vin in 0 {vref/2}", "vboost boost 0 0"]
+             "vvref vref 0 {vref}", "vvddd vddd 0 {vdd}", "vin in 0 {vref/2}", "vboost boost 0 0"]
     for side in "pn":
         low = [((IDLE_CODE >> (9 - bit)) & 1) == (side == "n") for bit in range(9)]
 
@@ -251,18 +253,36 @@ def idle_deck(header, netlist):
         lines.append(f"rtop{side} top{side} 0 1g")
         lines.append(f"xdac{side} top{side} in boost vref v3q vhalf v1q vddd 0 " + " ".join(ports)
                      + " dac_side")
-    lines += ["xgen vref v3q vhalf v1q restore vddd 0 step_generator",
-              ".ic v(v3q)={0.75*vref} v(vhalf)={0.5*vref} v(v1q)={0.25*vref}",
-              "+ v(xgen.fly1_top)={0.5*vref} v(xgen.fly1_bottom)=0",
-              "+ v(xgen.fly2_top)={0.5*vref} v(xgen.fly2_bottom)={0.25*vref}",
-              "+ v(xgen.fly3_top)={vref} v(xgen.fly3_bottom)={0.75*vref}",
-              ".control", "set num_threads=1", "tran 1n 600n uic",
-              "meas tran idle_vddd avg i(vvddd) from=300n to=600n",
-              "meas tran idle_vref avg i(vvref) from=300n to=600n",
-              "let vddd_na = -idle_vddd*1e9", "let vref_na = -idle_vref*1e9",
-              'echo "idle_vddd_na = $&vddd_na"', 'echo "idle_vref_na = $&vref_na"',
-              "quit", ".endc", ".end", ""]
-    return "\n".join(lines)
+    if generator:
+        # started with uic and left in phase b at once, the generator's gates stay off their working
+        # levels and its vref current reads ten times that of the whole ADC between conversions
+        points = ["0 0"]
+        for cycle in range(model.RESTORE_CYCLES):
+            rise = 20e-9 + cycle * RESTORE_PERIOD
+            fall = rise + RESTORE_PERIOD / 2
+            points += [f"{rise:.4e} 0", f"{rise + 0.2e-9:.4e} {{vdd}}", f"{fall:.4e} {{vdd}}",
+                       f"{fall + 0.2e-9:.4e} 0"]
+        settled = 20e-9 + model.RESTORE_CYCLES * RESTORE_PERIOD + 0.4e-6
+        stop = settled + 0.5e-6
+        lines += ["vrestore restore 0 pwl(" + " ".join(points) + ")",
+                  "xgen vref v3q vhalf v1q restore vddd 0 step_generator",
+                  ".ic v(v3q)={0.75*vref} v(vhalf)={0.5*vref} v(v1q)={0.25*vref}",
+                  "+ v(xgen.fly1_top)={0.5*vref} v(xgen.fly1_bottom)=0",
+                  "+ v(xgen.fly2_top)={0.5*vref} v(xgen.fly2_bottom)={0.25*vref}",
+                  "+ v(xgen.fly3_top)={vref} v(xgen.fly3_bottom)={0.75*vref}"]
+        sources = {"vddd": "vvddd", "vref": "vvref"}
+    else:
+        settled, stop = 0.5e-6, 1e-6
+        lines += ["vtap_3q v3q 0 {0.75*vref}", "vtap_half vhalf 0 {0.5*vref}", "vtap_1q v1q 0 {0.25*vref}"]
+        sources = {"vddd": "vvddd", "vref": "vvref", "v3q": "vtap_3q", "vhalf": "vtap_half",
+                   "v1q": "vtap_1q"}
+    prefix = "idle" if generator else "taps"
+    lines += [".control", "set num_threads=1", f"tran 1n {stop:.4e} uic"]
+    for name, source in sources.items():
+        lines += [f"meas tran current_{name} avg i({source}) from={settled:.4e} to={stop:.4e}",
+                  f"let nanoamps = -current_{name}*1e9", f'echo "{prefix}_{name}_na = $&nanoamps"']
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines), [f"{prefix}_{name}_na" for name in sources]
 
 
 def plain_deck(path, header, netlist, control=None):
@@ -421,7 +441,10 @@ def run(runner, folder, long_records, started, vdd, vref, temperature, header, n
     for divider in NOISE_DIVIDERS:
         runner.add(f"noise_cm{divider}", noise_deck(header, netlist, divider, vdd))
     runner.add("integration", integration_deck(header, netlist))
-    runner.add("idle", idle_deck(header, netlist))
+    idle_text, idle_names = idle_deck(header, netlist, True)
+    runner.add("idle", idle_text)
+    taps_text, taps_names = idle_deck(header, netlist, False)
+    runner.add("taps", taps_text)
     runner.add("loop", plain_deck(ROOT / "benches" / "loop.sp", header, netlist))
     runner.add("sampling", plain_deck(ROOT / "benches" / "sampling.sp", header, netlist,
                                       [".control", "set num_threads=1", "run", "quit", ".endc", ".end"]))
@@ -499,11 +522,16 @@ def run(runner, folder, long_records, started, vdd, vref, temperature, header, n
     sampled = model.ktc_noise(512 * unit + top_parasitic, temperature)
     print(f"ktc_side_uv = {sampled * 1e6:.4g}")
     print(f"ktc_differential_uv = {sampled * np.sqrt(2) * 1e6:.4g}")
-    idle = read_figures(runner.wait(["idle"])[0], ["idle_vddd_na", "idle_vref_na"])
+    idle = read_figures(runner.wait(["idle"])[0], idle_names)
+    idle.update(read_figures(runner.wait(["taps"])[0], taps_names))
     for key, value in idle.items():
         print(f"{key} = {value:.4g}")
-    leakage = {"vref": idle["idle_vref_na"] * 1e-9 * vref * PERIOD * 1e12,
-               "vddd": idle["idle_vddd_na"] * 1e-9 * vdd * PERIOD * 1e12}
+    taps = {tap: idle[f"taps_{tap}_na"] * 1e-9 for tap in model.TAPS}
+    leakage = model.idle_energy(idle["idle_vref_na"] * 1e-9, idle["idle_vddd_na"] * 1e-9, taps,
+                                vref, vdd, PERIOD)
+    leakage = {supply: value * 1e12 for supply, value in leakage.items()}
+    for supply, value in leakage.items():
+        print(f"model_idle_{supply}_pj = {value:.4g}")
     energies = {}
     for name, circuit in (("built", built), ("ideal", ideal)):
         for mode, four_step in (("four", True), ("one", False)):

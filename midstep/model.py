@@ -577,6 +577,22 @@ def _copy(ways):
     return {side: dict(names) for side, names in ways.items()}
 
 
+def idle_energy(vref_current, vddd_current, tap_currents, vref, vdd, period):
+    """Energy that vref and vddd deliver between conversions over one sample period, in J.
+
+    vref_current and vddd_current are the supplies' idle currents with the generator waiting, and
+    tap_currents the currents that the arrays draw from each tap (A). The generator refills each tap
+    during the next restore cycles, and its fixed ratios take the charge Q at a tap of level V as
+    Q V / vref from vref, so a tap costs V Q whatever its losses in the switches.
+    """
+    if period <= 0 or vref <= 0 or vdd <= 0:
+        raise MeasureError("period and supplies must be positive")
+    if set(tap_currents) != set(TAPS):
+        raise MeasureError(f"idle currents needed for the taps {', '.join(TAPS)}")
+    refill = sum(TAPS[tap] * vref * current for tap, current in tap_currents.items())
+    return {"vref": period * (vref * vref_current + refill), "vddd": period * vdd * vddd_current}
+
+
 def conversion_energy(circuit, codes, vref, four_step=True):
     """Energy that vref, vddd and each ideal tap deliver in each conversion of codes, in J."""
     network = circuit.network

@@ -251,6 +251,20 @@ def test_device_capacitances():
         model.device_capacitances(charges, 1.2, 0.13, 2.0, junctions)
 
 
+def test_idle_energy():
+    taps = {"v3q": 0.0, "vhalf": 100e-9, "v1q": 0.0}
+    energy = model.idle_energy(10e-9, 50e-9, taps, 1.0, 1.2, 8e-6)
+    # half of the tap's 100 nA comes from vref, beside its own 10 nA
+    assert energy["vref"] == pytest.approx(8e-6 * (10e-9 + 50e-9))
+    assert energy["vddd"] == pytest.approx(8e-6 * 1.2 * 50e-9)
+    quarter = model.idle_energy(0.0, 0.0, {"v3q": 0.0, "vhalf": 0.0, "v1q": 100e-9}, 1.0, 1.2, 8e-6)
+    assert quarter["vref"] == pytest.approx(8e-6 * 25e-9)
+    with pytest.raises(MeasureError):
+        model.idle_energy(10e-9, 50e-9, {"vhalf": 100e-9}, 1.0, 1.2, 8e-6)
+    with pytest.raises(MeasureError):
+        model.idle_energy(10e-9, 50e-9, taps, 1.0, 1.2, 0.0)
+
+
 def test_conversion_events_follow_the_code():
     events = model.conversion_events(0b1010000000, True)
     final = events[-1][0]
