@@ -17,6 +17,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from midstep.measure import MeasureError, edges, energy_per_period, read_wrdata  # noqa: E402
+from midstep.spice_text import staircase_source  # noqa: E402
 
 PERIOD = 8e-6
 FIRST_SAMPLE = 1e-6
@@ -34,21 +35,7 @@ NAMES = ["i_vref", "i_vddd", "i_vdda", "v_vref", "v_vddd", "v_vdda", "ready", "q
 
 
 def input_source(name, sign, vref):
-    """PWL source stepping through CODES, each level held from 1 us before its sampling edge.
-
-    The first level rises with the supplies, so the circuit starts with every node at 0 V.
-    """
-    points = ["0 0"]
-    for index, code in enumerate(CODES):
-        vdiff = (code + 0.5 - 512) / 512 * vref
-        level = vref / 2 + sign * vdiff / 2
-        start = SUPPLY_RAMP if index == 0 else FIRST_SAMPLE + index * PERIOD - 2e-6
-        if index:
-            points.append(f"{start:.4e} {previous:.6f}")
-            start += 10e-9
-        points.append(f"{start:.4e} {level:.6f}")
-        previous = level
-    return f"{name} {name[1:]}_s 0 pwl(" + " ".join(points) + ")"
+    return staircase_source(name, sign, vref, CODES, FIRST_SAMPLE, PERIOD, SUPPLY_RAMP)
 
 
 def deck(mode, header, netlist, top, vref):

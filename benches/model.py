@@ -18,7 +18,8 @@ sys.path.insert(0, str(ROOT))
 from midstep import model  # noqa: E402
 from midstep.measure import MeasureError, codes_on_edges, energy_per_period, read_wrdata  # noqa: E402
 from midstep.spectrum import histogram_linearity, linearity, spectrum_dbfs  # noqa: E402
-from midstep.spice_text import cap_area_density, mismatch_header, read_figures, read_subckt  # noqa: E402
+from midstep.spice_text import (  # noqa: E402
+    cap_area_density, mismatch_header, read_figures, read_subckt, staircase_source)
 
 PERIOD = 8e-6
 FIRST_SAMPLE = 1e-6
@@ -34,19 +35,7 @@ CONVERSION_NAMES = ["i_vref", "i_vddd", "v_vref", "v_vddd", "eoc"] + [
 
 
 def conversion_input(name, sign, vref):
-    """PWL source stepping through CODES, each level held from 2 us before its sampling edge."""
-    points = ["0 0"]
-    previous = None
-    for index, code in enumerate(CODES):
-        vdiff = (code + 0.5 - 512) / 512 * vref
-        level = vref / 2 + sign * vdiff / 2
-        start = SUPPLY_RAMP if index == 0 else FIRST_SAMPLE + index * PERIOD - 2e-6
-        if index:
-            points.append(f"{start:.4e} {previous:.6f}")
-            start += 10e-9
-        points.append(f"{start:.4e} {level:.6f}")
-        previous = level
-    return f"{name} {name[1:]}_s 0 pwl(" + " ".join(points) + ")"
+    return staircase_source(name, sign, vref, CODES, FIRST_SAMPLE, PERIOD, SUPPLY_RAMP)
 
 
 def conversion_deck(header, netlist, top, vref):

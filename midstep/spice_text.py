@@ -159,3 +159,23 @@ def mismatch_header(header_text, seed):
     if not re.search(rf"seed={seed}\b", text):
         text += f".option seed={seed}\n"
     return text
+
+
+def staircase_source(name, sign, vref, codes, first_sample, period, supply_ramp):
+    """PWL input source of one side stepping through codes, one level a sample period.
+
+    Each level is held from 2 us before its sampling edge. The first rises with the supplies,
+    so the circuit starts with every node at 0 V.
+    """
+    points = ["0 0"]
+    previous = None
+    for index, code in enumerate(codes):
+        vdiff = (code + 0.5 - 512) / 512 * vref
+        level = vref / 2 + sign * vdiff / 2
+        start = supply_ramp if index == 0 else first_sample + index * period - 2e-6
+        if index:
+            points.append(f"{start:.4e} {previous:.6f}")
+            start += 10e-9
+        points.append(f"{start:.4e} {level:.6f}")
+        previous = level
+    return f"{name} {name[1:]}_s 0 pwl(" + " ".join(points) + ")"
