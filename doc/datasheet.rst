@@ -9,7 +9,8 @@ switched-capacitor generator, which returns the charge that the arrays hand to t
 reference. The loop is self-timed by a comparator-ready detector and a current-starved delay line, and a
 SystemVerilog control block holds the SAR register and the per-capacitor step sequencers.
 
-Every figure below was simulated in ngspice on transistors. The comparator and the step generator with
+Every figure below was simulated in ngspice on transistors, except the SNDR and the model's energy,
+which come from the Python model with its parameters from block runs at the same corner. The comparator and the step generator with
 its six capacitor arrays are drawn, and every bench of the whole ADC, the offset, loop and generator
 benches simulate their extracted netlists (capacitance only). The sampling switch, the arrays, the bottom
 switches, the ready detector, the delay line and the reference decoupling are schematics with estimated
@@ -658,6 +659,169 @@ hot, the conversions just either side of mid-scale (``signoff sim signoff/crossi
 midscale --corner fast``) give codes 511 and 513 for the centres of 511 and 512, the 1 LSB described
 above.
 
+Model of errors, noise and energy
+---------------------------------
+
+The model (``midstep/model.py`` and ``midstep/charge.py``, run by the command bench model,
+``benches/model.py``) converts a 4096-point coherent sine at -0.5 dBFS in bin 2039 (62.2 kHz at
+125 kS/s) once for each array mismatch draw of seeds 1 to 20, and reports the lowest SNDR. Its errors are
+unit-capacitor mismatch, kT/C on each side, comparator noise, the comparator's offset against common
+mode, the input ways' lag against level, and the unsettled residue of the bottom plates at every
+decision. Every parameter comes from runs of the corner's own netlists inside the same bench, which reads
+no other bench's results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Source
+     - typ
+     - slow
+     - fast
+   * - unit capacitance (fF)
+     - drawn 8.2 um cap_cmim unit at the corner's area capacitance, schematic
+     - 102.2
+     - 112.3
+     - 92.1
+   * - unit sigma (%)
+     - the kit's matching, 1 % over the square root of the area in um2
+     - 0.122
+     - 0.122
+     - 0.122
+   * - top-plate parasitic (fF)
+     - device loads of the extracted comparator and the schematic switches
+     - 434
+     - 432
+     - 435
+   * - integration time (ns)
+     - transient of the extracted comparator
+     - 12.8
+     - 13.9
+     - 10.3
+   * - comparator noise at vref/2 and vref/32 common mode (uV rms, estimate)
+     - .noise of the extracted comparator at four drain levels of its ramp
+     - 224, 242
+     - 223, 227
+     - 239, 350
+   * - kT/C, differential (uV rms)
+     - unit capacitance and top-plate parasitic
+     - 12.5
+     - 11.0
+     - 14.4
+   * - offset shift over common mode, sigma and worst of 4 seeds (mV)
+     - offset deck of the extracted comparator
+     - 0.24, 0.79
+     - 0.13, 0.37
+     - 0.64, 2.24
+   * - input way lag at 0.1 and 0.9 V (ns)
+     - sampling deck, schematic
+     - 62.9, 67.3
+     - 71.9, 81.5
+     - 56.5, 59.8
+   * - bit cycle, shortest quarter, D (ns)
+     - loop deck, extracted comparator
+     - 203, 47.6, 93.4
+     - 306, 70.8, 140
+     - 162, 37.9, 75.7
+   * - b256 low way and worst way time constant (ns)
+     - way resistance from a switch deck (schematic) times the series capacitance
+     - 3.29, 6.64
+     - 4.32, 20.1
+     - 3.00, 4.53
+   * - worst settling residue at a decision (uV)
+     - model
+     - 0.20
+     - 2.93
+     - 0.46
+
+ngspice has no periodic noise analysis, so the comparator noise is an estimate. The input pair's drains
+are held at the middle of each quarter of their ramp from vss to vdd/3, the differential drain current
+noise and transconductance are summed over the four levels, and the density is weighted by sinc2 over
+the integration time. The offset follows the top plates' common mode, which falls from vref/2 towards vss
+during a conversion, so it acts as a code-dependent error.
+
+The energy part is a charge network of both arrays, every bottom switch with its driver, the top-plate
+loads and the extracted step generator, with gate and junction capacitances from a device run at the
+corner, and every event settled completely. Idle currents come from a run with the generator cycled
+through its restore pulses. The taps' leakage is charged to vref at the taps' ratios. With ideal taps
+the generator is replaced by three ideal sources counted with vref. The transistor figure beside it is
+one four-step conversion of code 160 after a settling conversion at 512 from power-up, integrated at the
+vref and vddd sources over one sample period, on the extracted comparator and generator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - Row
+   * - SNDR, lowest of 20 draws (mean), model (dB)
+     - 60.61 (60.70)
+     - 60.71 (60.79)
+     - 59.66 (59.93)
+     - resolve, at least 56; stretch 58
+   * - DNL sigma, worst code over 100 draws (LSB)
+     - 0.021
+     - 0.021
+     - 0.021
+     -
+   * - model four-step energy, generator as built, vref + vddd (pJ)
+     - 18.18 (14.70 + 3.48)
+     - 18.63 (15.93 + 2.70)
+     - 19.69 (14.16 + 5.52)
+     -
+   * - model four-step energy, ideal taps (pJ)
+     - 13.15
+     - 14.13
+     - 14.04
+     -
+   * - model one-step energy (pJ)
+     - 25.57
+     - 27.86
+     - 25.13
+     -
+   * - transistors, four-step, code 160, vref + vddd (pJ)
+     - 17.41 (14.72 + 2.68)
+     - 18.40 (16.28 + 2.12)
+     - 18.56 (14.09 + 4.47)
+     -
+   * - model against transistors (%)
+     - 4.46
+     - 1.24
+     - 6.09
+     - agree, at most 15
+
+The figures were printed by ``signoff sim signoff/midstep_sar.toml model --corner CORNER``, one corner at
+a time. The estimate sqrt(2^N) sigma_u/Cu gives 0.039 LSB of DNL sigma. The model's
+figure, from the transition levels of 100 draws, is lower, and the difference is not analysed
+further. The model's vddd part lies 0.6 to 1.1 pJ above the transistors'
+at every corner while its vref part agrees within 1.5 %, and the cause is not found.
+
+Longer records run by ``make records`` at typ, outside the sign-off, took 2 min 48 s with no failure.
+Over every code, the worst of 20 draws gave 0.048 LSB of DNL and 0.063 LSB of INL from the transition
+levels, and 0.315 LSB of DNL and 0.174 LSB of INL from a ramp histogram with noise. A 65536-point
+spectrum gave 60.61 dB. That run was made on the model before its idle currents were mended, which
+leaves these figures unchanged.
+
+.. figure:: img/spectrum.png
+
+   Spectrum of the model at the corner of lowest SNDR, for its worst mismatch draw.
+
+.. figure:: img/energy_code.png
+
+   vref and vddd energy of each sample period against its code at typ, on transistors (eight levels of
+   the energy bench) and from the model with the generator as built.
+
+.. figure:: img/offset_common_mode.png
+
+   Comparator offset over the 40 seeds of the offset bench against the input common mode, extracted
+   layout.
+
+The planted circuit fault ``tests/faults/low_way_narrow.patch`` draws the b256 low way of bottom_switch5
+ten times narrower. The model's switch run then reads 2741 Ohm against 251 Ohm, the way's time constant
+rises from 3.3 to 35.9 ns, and the SNDR at typ falls to 46.95 dB, which the row resolve catches.
+
 Control logic
 -------------
 
@@ -851,8 +1015,8 @@ so that the plate's substrate parasitic hands its charge down to the lower tap.
 
    Energy per conversion counted for the saving, in each mode at typ.
 
-The last three figures are drawn by ``doc/plot_figures.py`` from the run folders of
-``signoff run signoff/midstep_sar.toml``.
+These three figures, and those of the model section, are drawn by ``doc/plot_figures.py`` from the
+folder of one ``signoff run signoff/midstep_sar.toml``.
 
 Blocks
 ------
@@ -908,9 +1072,11 @@ Blocks
 The whole ADC holds 439 MOS, within the architecture's budget of 450 that keeps one conversion within a few
 minutes of simulation on one thread.
 
-Not yet shown
--------------
+Open items
+----------
 
-The Python model of errors and noise (SNDR and the model's energy), the control logic's OpenROAD flow
-and the planted fault of the model are not built yet. They stand
-in ``signoff/pending`` with the rows that are not met.
+Every part of the specification is built. The stretch goal of a 25 % saving is missed (22.42 % at typ),
+and stands in ``signoff/pending`` with its figure. The clear of the control logic as hold falls is not
+timed by OpenSTA and is checked only by the gate-level run. No bench on transistors checks that ready
+never rises while run is low. The cause of the model's vddd energy lying above the transistors' is not
+found.
