@@ -29,7 +29,8 @@ unless the line says otherwise.
      - blocks resolve
      - Bootstrapped input ways keep the resistance flat. The lag against level is measured for the
        model.
-     - sampling bench (lag at five levels and its spread); the model is not built yet
+     - sampling bench (lag at five levels and its spread); the model, which takes the lag against
+       level from its own sampling run at each corner (row resolve)
    * - 3
      - Comparator gain falls about four times from vref/2 to zero common mode, so the offset grows and
        shifts between decisions.
@@ -61,7 +62,8 @@ unless the line says otherwise.
      - The largest vhalf way at the slow corner completes only about 42% of its step within a quarter.
      - degrades agree at slow
      - The vhalf way is sized at the slow corner.
-     - generator bench at slow; the model is not built yet
+     - generator bench at slow; the model, which settles each way at the corner's step durations (row
+       resolve, worst residue 2.93 uV at slow) and compares its energy with the transistors (row agree)
    * - 8
      - Undamped supply inductance and too many edges would push the benches past the CI time.
      - degrades CI time
