@@ -27,11 +27,12 @@ Verilator. The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-Every figure comes from transistors in ngspice, in the run named beside it. The comparator and the step
-generator with its tanks are drawn, and every bench that holds them simulates their extracted netlists
-(capacitance only); the other blocks are schematics with estimated wire loads. Unless a line says
-otherwise, the figures were printed by `signoff run signoff/midstep_sar.toml` in the run of `.ci/run` on a
-clean clone that the end of this section describes.
+Every figure comes from transistors in ngspice, in the run named beside it, except those of the model
+bench, which come from the Python model with its parameters from block runs at the same corner. The
+comparator and the step generator with its tanks are drawn, and every bench that holds them simulates
+their extracted netlists (capacitance only); the other blocks are schematics with estimated wire loads.
+Unless a line says otherwise, the figures were printed by `signoff run signoff/midstep_sar.toml` in the
+run of `.ci/run` on a clean clone that the end of this section describes.
 
 Rows of the specification, four-step mode:
 
@@ -46,7 +47,9 @@ Rows of the specification, four-step mode:
 | sip_power, total power at 125 kS/s | at most 10 uW | energy | 7.24 uW | | |
 | match, comparator offset sigma, 40 seeds, extracted comparator | at most 6 mV | offset | 2.32 mV | 2.11 mV | 3.10 mV |
 | generator_settle, worst tap error from empty tanks, extracted generator | at most 1 % | generator | 0.271 % | 0.343 % | 0.173 % |
-| resolve, resolve_stretch, agree | | model | not built | not built | not built |
+| resolve, SNDR at -0.5 dBFS near Nyquist, lowest of 20 mismatch draws, model | at least 56 dB | model | 60.61 dB | 60.71 dB | 59.66 dB |
+| resolve_stretch | at least 58 dB | model | 60.61 dB | 60.71 dB | 59.66 dB |
+| agree, model's four-step energy against the transistors at the same corner | at most 15 % | model | 4.46 % | 1.24 % | 6.09 % |
 | logic_bench, failures of the self-checking logic bench, from `signoff sim signoff/midstep_sar.toml logic` | at most 0 | logic | 0 | | |
 | logic_reset, outputs unknown after reset in Icarus, from the same run | at most 0 | logic | 0 | | |
 | flow_routed, router, DRC and antenna violations of the routed control logic, from `signoff sim signoff/midstep_sar.toml flow` | at most 0 | flow | 0 | | |
@@ -99,8 +102,21 @@ The planted circuit fault, `tests/faults/hold_gate_long_switches.patch` (a fault
 configuration), makes the hold gate take its delay from its two switching pull-up devices, made long,
 with the always-on device made short. The node between them then floats as both turn off and is kicked
 above vdda, so xhdp2 holds more than 1.6 V drain to source, which the row sampling_drain_source catches.
-The planted layout fault, `tests/faults/pair_gate_crossed.patch` in the comparator's configuration, puts
-the gate of one input-pair finger on inn instead of inp, which LVS catches.
+The second planted circuit fault, `tests/faults/low_way_narrow.patch`, draws the b256 low way of
+bottom_switch5 ten times narrower. The model's own switch run then reads 2741 Ohm against 251 Ohm, and its
+SNDR at typ falls to 46.95 dB, which the row resolve catches. The planted layout fault,
+`tests/faults/pair_gate_crossed.patch` in the comparator's configuration, puts the gate of one input-pair
+finger on inn instead of inp, which LVS catches.
+
+The command bench model (`benches/model.py`) runs the model of errors, noise and energy at each corner.
+It simulates its blocks itself (comparator noise and offset against common mode, sampling lag, way
+resistances, the loop's timing, device capacitances and idle currents) and two conversions of the whole
+ADC on transistors, and prints the SNDR over 20 mismatch draws and the model's energy against the
+transistors. `make records` runs the longer records of the model (linearity over every code, a
+65536-point spectrum) outside the sign-off. The command bench flow (`benches/flow.py`) takes sar_control
+through the kit's stock OpenROAD flow, reads its violations and its slack at the slow and fast Liberty,
+and counts the pulses of the routed netlist with annotated delays in Icarus. The datasheet gives both in
+full.
 
 The command bench logic (`benches/logic_bench.py`) builds two testbenches of sar_control from source.
 The Verilator testbench closes the loop through a behavioural model of the two arrays' charge, the
@@ -153,8 +169,8 @@ that everything that failed is listed in `signoff/pending`, with its reason.
 | `ip/` | leaf subcircuits, the generated array and top levels with their scripts |
 | `rtl/` | control logic and its d_cosim wrapper |
 | `layout/` | Magic scripts of the drawn blocks, one a cell, and the post-step that adds the rhigh implant layers to their GDS |
-| `benches/` | ngspice decks and the command benches (energy, logic power, logic bench with its testbenches in `benches/logic/`) |
-| `midstep/` | measurement code (codes, endpoint fit, energy, end-of-conversion margin) |
+| `benches/` | ngspice decks and the command benches (energy, logic power, model, flow with its constraints in `benches/flow/`, logic bench with its testbenches in `benches/logic/`) |
+| `midstep/` | the model of errors, noise and energy, and the measurement code (codes, endpoint fit, energy, spectrum, flow reports) |
 | `tests/` | pytest tests, with their own inputs in `tests/cases/` |
-| `signoff/` | sign-off configurations (the whole ADC, and each drawn block alone), the locked limits and the pending list |
+| `signoff/` | sign-off configurations (the whole ADC, each drawn block alone, the crossings and the model's records), the locked limits and the pending list |
 | `doc/` | datasheet with its figures, the scripts that draw them from run folders (needs matplotlib) and from a GDS file, design review table and design notes |
