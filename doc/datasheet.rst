@@ -792,8 +792,8 @@ vref and vddd sources over one sample period, on the extracted comparator and ge
      - 6.09
      - agree, at most 15
 
-The figures were printed by ``signoff sim signoff/midstep_sar.toml model --corner CORNER``, one corner at
-a time. The estimate sqrt(2^N) sigma_u/Cu gives 0.039 LSB of DNL sigma. The model's
+The figures of this section were printed by the model bench in ``signoff run
+signoff/midstep_sar.toml``, which took 8.2 to 8.7 minutes a corner on one thread. The estimate sqrt(2^N) sigma_u/Cu gives 0.039 LSB of DNL sigma. The model's
 figure, from the transition levels of 100 draws, is lower, and the difference is not analysed
 further. The model's vddd part lies 0.6 to 1.1 pJ above the transistors'
 at every corner while its vref part agrees within 1.5 %, and the cause is not found.
@@ -882,12 +882,11 @@ the outputs that stay unknown.
      - 0 in 128 cases
      - logic_reset, at most 0
 
-The figures were printed by ``signoff sim signoff/midstep_sar.toml logic``.
+The figures were printed by the logic bench in ``signoff run signoff/midstep_sar.toml``.
 
 The control logic goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform
 ihp-sg13g2, cells sg13g2_stdcell) by the command bench flow (``benches/flow.py``), on a 100 um square
-core in a 150 um die. The routed block holds 341 cells in 5151 um2, and the flow takes 2.2 minutes on
-one thread. The constraints (``benches/flow/sar_control.sdc``) describe the loop at fast, where it runs
+core in a 150 um die. The routed block holds 341 cells in 5151 um2. The constraints (``benches/flow/sar_control.sdc``) describe the loop at fast, where it runs
 shortest, from ``signoff sim signoff/midstep_sar.toml loop --corner fast``.
 
 .. list-table::
@@ -951,8 +950,8 @@ The setup slack is exactly 0 because the pointer bits reach the ten decision-ena
 they are transparent, and OpenSTA gives such a latch input 0 slack. The worst setup slack on a
 flip-flop or an output is 0.13 ns (low_n_n[4]), the select flags capture outp with 0.26 ns to spare,
 and the clock-gating checks behind the latches have about 45 ns. The hold figure is the clock-gating
-hold of capacitor 8's decision gate. The figures were printed by ``signoff sim
-signoff/midstep_sar.toml flow``.
+hold of capacitor 8's decision gate. The figures were printed by the flow bench in ``signoff run
+signoff/midstep_sar.toml``, where the flow took 2.1 minutes.
 
 Layout
 ------

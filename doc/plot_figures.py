@@ -155,6 +155,7 @@ def spectrum(run, corner):
     table = read_table(run_file(run, "model", corner, "spectrum.txt"), 3)
     figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=110)
     axis.plot(table[1:, 1] / 1e3, table[1:, 2], linewidth=0.6)
+    axis.set_ylim(-140, 5)
     axis.set_xlabel("frequency (kHz)")
     axis.set_ylabel("power (dBFS)")
     axis.set_title(f"Model spectrum at {corner}, worst mismatch draw, -0.5 dBFS")
