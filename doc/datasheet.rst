@@ -127,6 +127,117 @@ the first six bit cycles in four-step mode and stays low otherwise.
 Characteristics
 ---------------
 
+Every row of the specification, with the figure that ``signoff run signoff/midstep_sar.toml`` printed
+for it in the clean-clone run of the README, is listed below. "Schematic" means the whole ADC with the
+extracted comparator and generator and the other blocks as schematics with estimated wire loads, which
+the sign-off command reports as met on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - typ
+     - slow
+     - fast
+     - Source
+     - Bench
+   * - convert, staircase error from the endpoint line
+     - at most 2 LSB
+     - 0
+     - 0
+     - 0.571
+     - schematic
+     - staircase
+   * - finish in time, eoc before the next sample
+     - at least 1 us
+     - 4.47
+     - 3.45
+     - 4.87
+     - schematic
+     - staircase
+   * - save energy, four-step against one-step
+     - at least 15 %
+     - 22.42
+     -
+     -
+     - schematic
+     - energy
+   * - save energy, stretch
+     - at least 25 %
+     - 22.42, missed
+     -
+     -
+     - schematic
+     - energy
+   * - sip power at 125 kS/s
+     - at most 10 uW
+     - 6.84
+     -
+     -
+     - schematic
+     - energy
+   * - match, offset sigma over 40 seeds
+     - at most 6 mV
+     - 2.32
+     - 2.11
+     - 3.10
+     - extracted comparator
+     - offset
+   * - resolve, SNDR at -0.5 dBFS near Nyquist
+     - at least 56 dB
+     - 60.61
+     - 60.71
+     - 59.66
+     - model
+     - model
+   * - resolve, stretch
+     - at least 58 dB
+     - 60.61
+     - 60.71
+     - 59.66
+     - model
+     - model
+   * - agree, model against transistors
+     - at most 15 %
+     - 4.46
+     - 1.24
+     - 6.09
+     - model and schematic
+     - model
+   * - function, one conversion, typ alone and every corner
+     - at most 2 LSB
+     - 0
+     - 0
+     - 1
+     - schematic
+     - conversion
+   * - generator settle from empty tanks
+     - at most 1 %
+     - 0.271
+     - 0.343
+     - 0.173
+     - extracted generator
+     - generator
+   * - logic bench failures, logic reset unknown outputs
+     - at most 0
+     - 0, 0
+     -
+     -
+     - RTL
+     - logic
+   * - flow routed, setup slack at slow, hold slack at fast
+     - at most 0, at least 0 ns, at least 0 ns
+     - 0, 0, 0.110
+     -
+     -
+     - routed netlist
+     - flow
+
+The rows of the logic and the flow stand at one corner, because their benches simulate no transistor
+corner. The project's own rows (code before eoc, co-simulation order, device voltages and pulses of the
+routed netlist) are in the README and in the sections below.
+
 The typical corner is tt, 1.2 V and 27 C; slow is ss, 1.08 V and -20 C; fast is ff, 1.32 V and 85 C,
 each with the kit's matching resistor and capacitor corners, and vref at 1.0 V. Unless its line says
 otherwise, a figure was printed by ``signoff run signoff/midstep_sar.toml``, with the bench of its line.
@@ -386,10 +497,10 @@ gives the control logic no Liberty at the transistor corners here.
 
 The SAR register is clocked only at its own decisions (Control logic). Its figure was 27.59 pJ with
 every flip-flop clocked by every edge of ready or quarter, and 11.58 pJ after the change, both from the
-synthesized netlist, which leaves the nets that the ports drive without a driver. In the routed block
+synthesised netlist, which leaves the nets that the ports drive without a driver. In the routed block
 the clock trees on ready and quarter take 7.1 pJ, the root buffers of the nine decision clocks 1.3 pJ,
 the placement buffers 2.3 pJ and the input buffers 0.6 pJ, and the register's own cells with their
-wiring 11.8 pJ. The routed sequencers draw 2.66 pJ against 1.90 pJ synthesized, which takes the saving
+wiring 11.8 pJ. The routed sequencers draw 2.66 pJ against 1.90 pJ synthesised, which takes the saving
 at typ from 24.39 % to 22.42 %. It meets the row of 15 % and misses the stretch goal of 25 %. On the
 schematic generator with estimated parasitics it was 28.99 %. The drawn generator's control wiring, its
 flying plates and its thick-oxide bootstraps raise the four-step vddd and vref parts, which the pending

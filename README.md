@@ -42,9 +42,9 @@ Rows of the specification, four-step mode:
 | function, code error of one conversion | at most 2 LSB | conversion | 0 LSB | 0 LSB | 1 LSB |
 | convert, staircase error from the endpoint line | at most 2 LSB | staircase | 0 LSB | 0 LSB | 0.571 LSB |
 | finish_in_time, end-of-conversion margin | at least 1 us | staircase | 4.47 us | 3.45 us | 4.87 us |
-| save_energy, saving against one-step | at least 15 % | energy | 24.39 % | | |
-| save_energy_stretch | at least 25 % | energy | 24.39 % (missed) | | |
-| sip_power, total power at 125 kS/s | at most 10 uW | energy | 7.24 uW | | |
+| save_energy, saving against one-step | at least 15 % | energy | 22.42 % | | |
+| save_energy_stretch | at least 25 % | energy | 22.42 % (missed) | | |
+| sip_power, total power at 125 kS/s | at most 10 uW | energy | 6.84 uW | | |
 | match, comparator offset sigma, 40 seeds, extracted comparator | at most 6 mV | offset | 2.32 mV | 2.11 mV | 3.10 mV |
 | generator_settle, worst tap error from empty tanks, extracted generator | at most 1 % | generator | 0.271 % | 0.343 % | 0.173 % |
 | resolve, SNDR at -0.5 dBFS near Nyquist, lowest of 20 mismatch draws, model | at least 56 dB | model | 60.61 dB | 60.71 dB | 59.66 dB |
@@ -92,8 +92,8 @@ report_power estimates of the routed netlist with its parasitics, which the ener
 
 The saving misses the stretch goal of 25%. On the schematic with estimated parasitics it was 28.99%; the
 drawn generator's wiring, plates and thick-oxide bootstraps raise the four-step vref and vddd parts, and
-the routed sequencers draw 2.66 pJ against 1.90 pJ synthesized. The SAR register is clocked only at its
-own decisions. Synthesized, it drew 27.59 pJ before that change and 11.58 pJ after it; routed, its clock
+the routed sequencers draw 2.66 pJ against 1.90 pJ synthesised. The SAR register is clocked only at its
+own decisions. Synthesised, it drew 27.59 pJ before that change and 11.58 pJ after it; routed, its clock
 trees and input buffers add the rest. The energy split at slow and fast, device voltages, nodes against
 the rails, the crossings of the ranges and the layouts are in the datasheet. Everything that is not met
 or not built yet is listed in `signoff/pending`.
@@ -131,10 +131,13 @@ still unknown. `signoff sim signoff/midstep_sar.toml logic` printed 0 failures i
 `tests/faults/sequencer_steps_swapped.patch`, swaps the quarter terms of the 3q and half decodes. Every
 code stays right, and the check of the way sequence catches it with 6213 failures.
 
-The whole of `.ci/run` on a clean clone took 28 min 8 s of wall time and 195 min of CPU, within the aim
-of 30 minutes, and ended with exit status 0: SIGNOFF PASS for the comparator and the step generator, and
-SIGNOFF OPEN for the whole ADC with every open item on `signoff/pending`. That run was of the commit
-before this one, which changes only this paragraph.
+The whole of `.ci/run` on a clean clone of commit c2bb2ed took 51 min 43 s of wall time on this
+machine's eight cores and ended with exit status 0, with SIGNOFF PASS for the whole ADC, the comparator
+and the step generator. It misses the aim of 30 minutes. The rows took 31 minutes, and the planted faults
+19 minutes, most of it the model bench run again at each corner for the fault low_way_narrow, at about
+8.5 minutes a corner on one thread. The stretch goal of the saving stays on `signoff/pending`, which
+gates nothing. The commits after c2bb2ed change only the documents, the datasheet's figures with their
+script, and the wording of that list.
 
 ## Getting started
 
