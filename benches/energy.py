@@ -17,7 +17,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from midstep.measure import MeasureError, edges, energy_per_period, read_wrdata  # noqa: E402
-from midstep.spice_text import staircase_source  # noqa: E402
+from midstep.spice_text import staircase_deck  # noqa: E402
 
 PERIOD = 8e-6
 FIRST_SAMPLE = 1e-6
@@ -34,33 +34,10 @@ WAVES = [f"i({source})" for source in SOURCES] + ["v(vref_s)", "v(vddd_s)", "v(v
 NAMES = ["i_vref", "i_vddd", "i_vdda", "v_vref", "v_vddd", "v_vdda", "ready", "quarter"]
 
 
-def input_source(name, sign, vref):
-    return staircase_source(name, sign, vref, CODES, FIRST_SAMPLE, PERIOD, SUPPLY_RAMP)
-
-
 def deck(mode, header, netlist, top, vref):
-    stop = FIRST_SAMPLE + len(CODES) * PERIOD + 10e-9
-    return "\n".join([
-        f"midstep-sar energy, {mode}-step mode",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT / 'ip' / 'dac_side.spice'}",
-        f".include {top}",
-        f".include {ROOT / 'benches' / 'adc_frame.spice'}",
-        f".param one_step_level={1 if mode == 'one' else 0}",
-        input_source("vinp", 1, vref),
-        input_source("vinn", -1, vref),
-        f".tran 2n {stop:.4e}",
-        ".control",
-        "set num_threads=1",
-        "save " + " ".join(WAVES),
-        "run",
-        f"wrdata energy_{mode}.dat " + " ".join(WAVES),
-        "quit",
-        ".endc",
-        ".end",
-        "",
-    ])
+    return staircase_deck(f"midstep-sar energy, {mode}-step mode", header, netlist, top, vref,
+                          mode == "one", CODES, (FIRST_SAMPLE, PERIOD, SUPPLY_RAMP), "2n", WAVES,
+                          f"energy_{mode}.dat")
 
 
 def simulate(folder, vref):

@@ -3,10 +3,10 @@
 run of the routed netlist with annotated delays that counts the pulses on every way enable
 and on restore."""
 import argparse
+import functools
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 from midstep.flow_reports import (FlowError, cell_summary, check_setup, count_pulses,  # noqa: E402
                                   first_edge_delay, icarus_models, icarus_netlist, icarus_sdf,
                                   route_violations, worst_slack)
+from midstep.tool_run import run_logged  # noqa: E402
 
 HELPERS = ROOT / "benches" / "flow"
 SOURCE = ROOT / "rtl" / "sar_control.sv"
@@ -33,13 +34,7 @@ QUARTER_NS = 37.90
 OUTP_LEAD_NS = {"slow": 0.43, "fast": 0.21}
 
 
-def run(command, work, log, env=None):
-    result = subprocess.run(command, cwd=work, capture_output=True, text=True,
-                            env={**os.environ, **(env or {})})
-    (Path(work) / log).write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise FlowError(f"{command[0]} failed (exit {result.returncode}), see {Path(work) / log}")
-    return result.stdout
+run = functools.partial(run_logged, error=FlowError)
 
 
 # steps

@@ -4,9 +4,9 @@
 Builds both from source in $SIGNOFF_DIR (or build/logic_bench) and prints failures and
 unknown_outputs with the counts of what was checked.
 """
+import functools
 import os
 import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from midstep.logic_figures import (LOOP_COUNTS, FigureError, read_loop_figures,  # noqa: E402
                                    read_reset_figures)
+from midstep.tool_run import run_logged  # noqa: E402
 
 BENCH = ROOT / "benches" / "logic"
 DESIGN = ROOT / "rtl" / "sar_control.sv"
@@ -39,12 +40,7 @@ class BenchError(Exception):
     pass
 
 
-def run(command, work, log):
-    result = subprocess.run([str(part) for part in command], cwd=work, capture_output=True, text=True)
-    (work / log).write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"{command[0]} failed (exit {result.returncode}), see {work / log}")
-    return result.stdout
+run = functools.partial(run_logged, error=BenchError)
 
 
 def build_loop(work):

@@ -1,17 +1,18 @@
 #!/usr/bin/env python3
 """Energy per conversion of sar_control from the typical Liberty, synthesised here or routed."""
 import argparse
+import functools
 import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from midstep.gate_power import PowerError, instances, power_rows, shares  # noqa: E402
+from midstep.tool_run import run_logged  # noqa: E402
 
 HELPERS = ROOT / "benches" / "logic_power"
 SOURCE = ROOT / "rtl" / "sar_control.sv"
@@ -25,13 +26,7 @@ class BenchError(Exception):
     pass
 
 
-def run(command, work, log, env=None):
-    result = subprocess.run(command, cwd=work, capture_output=True, text=True,
-                            env={**os.environ, **(env or {})})
-    (work / log).write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"{command[0]} failed (exit {result.returncode}), see {work / log}")
-    return result.stdout
+run = functools.partial(run_logged, error=BenchError)
 
 
 def level_to_code(level):

@@ -19,7 +19,7 @@ from midstep import model  # noqa: E402
 from midstep.measure import MeasureError, codes_on_edges, energy_per_period, read_wrdata  # noqa: E402
 from midstep.spectrum import histogram_linearity, linearity, spectrum_dbfs  # noqa: E402
 from midstep.spice_text import (  # noqa: E402
-    cap_area_density, mismatch_header, read_figures, read_subckt, staircase_source)
+    cap_area_density, mismatch_header, read_figures, read_subckt, staircase_deck)
 
 PERIOD = 8e-6
 FIRST_SAMPLE = 1e-6
@@ -34,33 +34,10 @@ CONVERSION_NAMES = ["i_vref", "i_vddd", "v_vref", "v_vddd", "eoc"] + [
     f"code{bit}" for bit in range(9, -1, -1)] + ["v3q", "vhalf", "v1q"]
 
 
-def conversion_input(name, sign, vref):
-    return staircase_source(name, sign, vref, CODES, FIRST_SAMPLE, PERIOD, SUPPLY_RAMP)
-
-
 def conversion_deck(header, netlist, top, vref):
-    stop = FIRST_SAMPLE + len(CODES) * PERIOD + 10e-9
-    return "\n".join([
-        "midstep-sar model bench, four-step conversions on transistors",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT / 'ip' / 'dac_side.spice'}",
-        f".include {top}",
-        f".include {ROOT / 'benches' / 'adc_frame.spice'}",
-        ".param one_step_level=0",
-        conversion_input("vinp", 1, vref),
-        conversion_input("vinn", -1, vref),
-        f".tran 5n {stop:.4e}",
-        ".control",
-        "set num_threads=1",
-        "save " + " ".join(CONVERSION_WAVES),
-        "run",
-        "wrdata conversions.dat " + " ".join(CONVERSION_WAVES),
-        "quit",
-        ".endc",
-        ".end",
-        "",
-    ])
+    return staircase_deck("midstep-sar model bench, four-step conversions on transistors", header,
+                          netlist, top, vref, False, CODES, (FIRST_SAMPLE, PERIOD, SUPPLY_RAMP), "5n",
+                          CONVERSION_WAVES, "conversions.dat")
 
 
 DEVICE_TYPES = {"sg13_lv_nmos": 0.13, "sg13_lv_pmos": 0.13, "sg13_hv_nmos": 0.45, "sg13_hv_pmos": 0.4}

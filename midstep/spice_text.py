@@ -1,8 +1,11 @@
-"""Reading SPICE text: printed figures, subcircuit devices and the kit's corner sections."""
+"""Reading SPICE text (printed figures, subcircuit devices, the kit's corner sections) and
+writing the whole ADC's staircase deck."""
 import pathlib
 import re
 
 from midstep.measure import MeasureError
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -179,3 +182,34 @@ def staircase_source(name, sign, vref, codes, first_sample, period, supply_ramp)
         points.append(f"{start:.4e} {level:.6f}")
         previous = level
     return f"{name} {name[1:]}_s 0 pwl(" + " ".join(points) + ")"
+
+
+def staircase_deck(title, header, netlist, top, vref, one_step, codes, timing, step, waves, data):
+    """Deck of the whole ADC in its bench frame converting codes, one a sample period.
+
+    timing is (first sample, sample period, supply ramp) in seconds. The run writes waves to
+    data with wrdata.
+    """
+    first_sample, period, supply_ramp = timing
+    stop = first_sample + len(codes) * period + 10e-9
+    return "\n".join([
+        title,
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'ip' / 'dac_side.spice'}",
+        f".include {top}",
+        f".include {ROOT / 'benches' / 'adc_frame.spice'}",
+        f".param one_step_level={int(one_step)}",
+        staircase_source("vinp", 1, vref, codes, first_sample, period, supply_ramp),
+        staircase_source("vinn", -1, vref, codes, first_sample, period, supply_ramp),
+        f".tran {step} {stop:.4e}",
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(waves),
+        "run",
+        f"wrdata {data} " + " ".join(waves),
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ])

@@ -136,8 +136,10 @@ machine's eight cores and ended with exit status 0, with SIGNOFF PASS for the wh
 and the step generator. It misses the aim of 30 minutes. The rows took 31 minutes, and the planted faults
 19 minutes, most of it the model bench run again at each corner for the fault low_way_narrow, at about
 8.5 minutes a corner on one thread. The stretch goal of the saving stays on `signoff/pending`, which
-gates nothing. The commits after c2bb2ed change only the documents, the datasheet's figures with their
-script, and the wording of that list.
+gates nothing. The figures above are from that run. The commits after it change the documents, the
+datasheet's figures with their script and the wording of that list, and give the benches one helper
+that runs a tool into its log and one writer of the whole ADC's staircase deck, whose decks are the
+same text as before.
 
 ## Getting started
 
