@@ -2,9 +2,10 @@
 """Energy per conversion of four-step and forced one-step mode over the same eight levels.
 
 Both modes run as two ngspice processes side by side on the transistors, and the control
-logic goes through the OpenROAD flow beside them. The logic's part is a Liberty estimate
-from benches/logic_power.py on the routed netlist and its parasitics, with the bit-cycle
-timing measured in the four-step run.
+logic goes through the OpenROAD flow beside them. The count for the saving is vref, the vddd
+transistors and every instance of the control netlist on vddd with its leakage. The logic's
+part is a Liberty estimate from benches/logic_power.py on the routed netlist and its
+parasitics, with the bit-cycle timing measured in the four-step run.
 """
 import os
 import pathlib
@@ -146,15 +147,18 @@ def main():
     print(f"quarter_lag_ns = {timing[2]:.4g}")
     logic = logic_energies(folder, timing, netlist, spef)
 
+    # the sequencers' supply is the whole vddd rail, so every instance of the control netlist counts
     counted = {}
     for mode in ("four", "one"):
         supplies = supply_energies(runs[mode])
         for supply, value in supplies.items():
             print(f"{supply}_{mode}_pj = {value:.4g}")
-        counted[mode] = supplies["vref"] + supplies["vddd"] + logic[mode]["sequencer"]
+        control = sum(logic[mode].values())
+        print(f"logic_{mode}_pj = {control:.4g}")
+        counted[mode] = supplies["vref"] + supplies["vddd"] + control
         print(f"counted_{mode}_pj = {counted[mode]:.4g}")
         if mode == "four":
-            total = sum(supplies.values()) + sum(logic["four"].values())
+            total = sum(supplies.values()) + control
             print(f"total_four_pj = {total:.4g}")
     print(f"saving_pct = {100 * (1 - counted['four'] / counted['one']):.4g}")
     print(f"power_uw = {total * 1e-12 / PERIOD * 1e6:.4g}")
