@@ -34,9 +34,13 @@ xtail_cs tail bias tail_src vdda sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p p
 * which lies below the pair's own threshold even with the gates near 0 V
 xin_p drain_p inp tail tail sg13_lv_pmos w=6u l=0.4u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ 2.0 mV pair sigma, weak inversion at 2 uA a side
 xin_n drain_n inn tail tail sg13_lv_pmos w=6u l=0.4u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-* end dummies of the interdigitated pair, off and shorted to the tail
+* two end dummies each side of the interdigitated pair, off and shorted to the tail
+* inp's fingers stand at the ends of the pair, so the second dummy moves them away from the well edge and
+* the diffusion's end, whose shifts the extraction does not see
+xdum_inl2 tail tail tail tail sg13_lv_pmos w=1.5u l=0.4u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xdum_inl tail tail tail tail sg13_lv_pmos w=1.5u l=0.4u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xdum_inr tail tail tail tail sg13_lv_pmos w=1.5u l=0.4u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xdum_inr2 tail tail tail tail sg13_lv_pmos w=1.5u l=0.4u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xrst_dp drain_p clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ small, clears the drains within the reset
 xrst_dn drain_n clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 

@@ -118,7 +118,8 @@ set rows {
     }
     pair {
         {tap n tail}
-        {xdum_inl pmos 1.5 0.4 0 {D tail G tail S tail}}
+        {xdum_inl2 pmos 1.5 0.4 0 {D tail G tail S tail}}
+        {xdum_inl finger 1.5 0.4 0 {D tail G tail S tail}}
         {xin_p1 finger 1.5 0.4 0 {D tail G inp S drain_p}}
         {xin_p2 finger 1.5 0.4 0 {D drain_p G inp S tail}}
         {xin_n1 finger 1.5 0.4 0 {D tail G inn S drain_n}}
@@ -128,6 +129,7 @@ set rows {
         {xin_p3 finger 1.5 0.4 0 {D tail G inp S drain_p}}
         {xin_p4 finger 1.5 0.4 0 {D drain_p G inp S tail}}
         {xdum_inr finger 1.5 0.4 0 {D tail G tail S tail}}
+        {xdum_inr2 finger 1.5 0.4 0 {D tail G tail S tail}}
         {tap n tail}
     }
     latch_n {
