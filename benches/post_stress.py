@@ -3,6 +3,8 @@
 
 Usage: post_stress.py DATA INSTANCE...       reads $SIGNOFF_DIR/DATA (wrdata) and $SIGNOFF_DIR/run.sp
        post_stress.py --nodes DECK INSTANCE...  lists the nodes that the deck must write
+
+A named instance of step_generator also gets the non-overlap of its two switch phases.
 """
 import os
 import pathlib
@@ -10,6 +12,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from midstep.measure import MeasureError  # noqa: E402
+from midstep.phases import LINES, instance_ports, non_overlap, worst_non_overlap  # noqa: E402
 from midstep.stress import device_stress, mosfets, nodes_of, read_netlist, read_table, under, worst  # noqa: E402
 
 # printed name, quantities, words of the text line
@@ -28,7 +31,8 @@ def main(arguments):
         return
 
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    devices = under(mosfets(read_netlist(folder / "run.sp", title=True)), arguments[1:])
+    statements = read_netlist(folder / "run.sp", title=True)
+    devices = under(mosfets(statements), arguments[1:])
     time, voltages = read_table(folder / arguments[0])
     stress = device_stress(devices, time, voltages)
     print(f"stress_devices = {len(stress)}")
@@ -38,6 +42,30 @@ def main(arguments):
         print(f"{name}_v = {value:.4g}")
         print(f"{name}_peak_v = {peak:.4g}")
         print(f"worst {words}: {device} held {value:.4g} V for 1 ns, {peak_device} peaks at {peak:.4g} V")
+
+    for instance in arguments[1:]:
+        if "*" in instance or "?" in instance:
+            continue
+        model, ports = instance_ports(statements, instance)
+        if model == "step_generator":
+            phases(instance.lower(), ports, time, voltages)
+
+
+def phases(instance, ports, time, voltages):
+    def wave(node):
+        if node == "0":
+            return 0 * time
+        if node not in voltages:
+            raise MeasureError(f"no waveform of node {node}")
+        return voltages[node]
+
+    lines = {phase: {name: (kind, wave(f"{instance}.{name}_{phase}")) for name, kind in LINES.items()}
+             for phase in "ab"}
+    edges = non_overlap(time, wave(ports["restore"]), wave(ports["vddd"]), wave(ports["vref"]), lines)
+    gap, edge = worst_non_overlap(edges)
+    print(f"non_overlap_edges = {len(edges)}")
+    print(f"non_overlap_ns = {gap * 1e9:.4g}")
+    print(f"smallest non-overlap of the phases: {gap * 1e9:.4g} ns at the restore edge at {edge * 1e6:.4f} us")
 
 
 if __name__ == "__main__":
