@@ -5,6 +5,7 @@ generator: step generator and five stepped capacitors of one side from empty tan
 .csparam period={period}
 .csparam conversions={conversions}
 .csparam end_of_conversion={first+9.5*cycle}
+.csparam first={first}
 
 * supplies
 vref_source ref_source 0 {vref}
@@ -23,15 +24,16 @@ rboost boost_source boost 50
 vinput input_source 0 {vref/2}
 rinput input_source input 1k
 
-* restore follows ready for the first six bit cycles
+* restore as sar_control drives it: high from hold through bit cycle 1, in cycles 3 and 4 and in cycle 6,
+* changing as quarter falls at the end of a cycle
 vrestore restore_source 0 pwl(
 + 0 0
-+ {first} 0 {first+edge} {vdd} {first+cycle/2} {vdd} {first+cycle/2+edge} 0
-+ {first+cycle} 0 {first+cycle+edge} {vdd} {first+1.5*cycle} {vdd} {first+1.5*cycle+edge} 0
-+ {first+2*cycle} 0 {first+2*cycle+edge} {vdd} {first+2.5*cycle} {vdd} {first+2.5*cycle+edge} 0
-+ {first+3*cycle} 0 {first+3*cycle+edge} {vdd} {first+3.5*cycle} {vdd} {first+3.5*cycle+edge} 0
-+ {first+4*cycle} 0 {first+4*cycle+edge} {vdd} {first+4.5*cycle} {vdd} {first+4.5*cycle+edge} 0
-+ {first+5*cycle} 0 {first+5*cycle+edge} {vdd} {first+5.5*cycle} {vdd} {first+5.5*cycle+edge} 0
++ {hold+2*edge} 0 {hold+3*edge} {vdd}
++ {first+0.75*cycle} {vdd} {first+0.75*cycle+edge} 0
++ {first+1.75*cycle} 0 {first+1.75*cycle+edge} {vdd}
++ {first+3.75*cycle} {vdd} {first+3.75*cycle+edge} 0
++ {first+4.75*cycle} 0 {first+4.75*cycle+edge} {vdd}
++ {first+5.75*cycle} {vdd} {first+5.75*cycle+edge} 0
 + {period} 0) r=0
 rrestore restore_source restore 50
 
@@ -127,6 +129,61 @@ echo "v3q_error_pct = $&e3"
 echo "vhalf_error_pct = $&eh"
 echo "v1q_error_pct = $&e1"
 echo "conversions_to_1pct = $&settled"
+
+* largest excursion of each tap from its level during the conversions after the tanks settled,
+* signed, with the taps read against vref at the same instant
+* with no settled conversion before the last, no_settled_conversion is undefined and the run stops
+let q3_relative = v(v3q)/(0.75*v(vref)) - 1
+let half_relative = v(vhalf)/(0.5*v(vref)) - 1
+let q1_relative = v(v1q)/(0.25*v(vref)) - 1
+if settled eq 0
+  let settled = conversions
+end
+if settled ge conversions
+  echo "no conversion after the tanks settled"
+  let stop_run = no_settled_conversion
+else
+  let q3_excursion = 0
+  let half_excursion = 0
+  let q1_excursion = 0
+  let n = settled + 1
+  while n le conversions
+    let from_time = (n-1)*period + first
+    let to_time = (n-1)*period + end_of_conversion
+    unlet q3_high q3_low half_high half_low q1_high q1_low
+    meas tran q3_high max q3_relative from=$&from_time to=$&to_time
+    meas tran q3_low min q3_relative from=$&from_time to=$&to_time
+    meas tran half_high max half_relative from=$&from_time to=$&to_time
+    meas tran half_low min half_relative from=$&from_time to=$&to_time
+    meas tran q1_high max q1_relative from=$&from_time to=$&to_time
+    meas tran q1_low min q1_relative from=$&from_time to=$&to_time
+    if abs(q3_high) gt abs(q3_excursion)
+      let q3_excursion = q3_high
+    end
+    if abs(q3_low) gt abs(q3_excursion)
+      let q3_excursion = q3_low
+    end
+    if abs(half_high) gt abs(half_excursion)
+      let half_excursion = half_high
+    end
+    if abs(half_low) gt abs(half_excursion)
+      let half_excursion = half_low
+    end
+    if abs(q1_high) gt abs(q1_excursion)
+      let q1_excursion = q1_high
+    end
+    if abs(q1_low) gt abs(q1_excursion)
+      let q1_excursion = q1_low
+    end
+    let n = n + 1
+  end
+  let v3q_excursion_pct = 100*q3_excursion
+  let vhalf_excursion_pct = 100*half_excursion
+  let v1q_excursion_pct = 100*q1_excursion
+  echo "v3q_excursion_pct = $&v3q_excursion_pct"
+  echo "vhalf_excursion_pct = $&vhalf_excursion_pct"
+  echo "v1q_excursion_pct = $&v1q_excursion_pct"
+end
 
 * droop over the idle time before the next sample
 let at_time = conversions*period - 2n

@@ -25,15 +25,16 @@ rboost boost_source boost 50
 vinput input_source 0 {vref/2}
 rinput input_source input 1k
 
-* restore follows ready for the first six bit cycles
+* restore as sar_control drives it: high from hold through bit cycle 1, in cycles 3 and 4 and in cycle 6,
+* changing as quarter falls at the end of a cycle
 vrestore restore_source 0 pwl(
 + 0 0
-+ {first} 0 {first+edge} {vdd} {first+cycle/2} {vdd} {first+cycle/2+edge} 0
-+ {first+cycle} 0 {first+cycle+edge} {vdd} {first+1.5*cycle} {vdd} {first+1.5*cycle+edge} 0
-+ {first+2*cycle} 0 {first+2*cycle+edge} {vdd} {first+2.5*cycle} {vdd} {first+2.5*cycle+edge} 0
-+ {first+3*cycle} 0 {first+3*cycle+edge} {vdd} {first+3.5*cycle} {vdd} {first+3.5*cycle+edge} 0
-+ {first+4*cycle} 0 {first+4*cycle+edge} {vdd} {first+4.5*cycle} {vdd} {first+4.5*cycle+edge} 0
-+ {first+5*cycle} 0 {first+5*cycle+edge} {vdd} {first+5.5*cycle} {vdd} {first+5.5*cycle+edge} 0
++ {hold+2*edge} 0 {hold+3*edge} {vdd}
++ {first+0.75*cycle} {vdd} {first+0.75*cycle+edge} 0
++ {first+1.75*cycle} 0 {first+1.75*cycle+edge} {vdd}
++ {first+3.75*cycle} {vdd} {first+3.75*cycle+edge} 0
++ {first+4.75*cycle} 0 {first+4.75*cycle+edge} {vdd}
++ {first+5.75*cycle} {vdd} {first+5.75*cycle+edge} 0
 + {period} 0) r=0
 rrestore restore_source restore 50
 

@@ -7,47 +7,70 @@ xrbuf_up restore_t restore_b vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204
 xrbuf_dn restore_t restore_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * non-overlapping phases
-* each nor waits for the other phase's nmos line, which falls last, so no switch pair ever shorts two taps
 * phase a follows restore high, phase b restore low
-xnora_up1 nora_mid restore_b vddd vddd sg13_lv_pmos w=0.6u l=0.3u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xnora_up2 phase_a nline_b nora_mid vddd sg13_lv_pmos w=0.6u l=0.3u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xnora_dn1 phase_a restore_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xnora_dn2 phase_a nline_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xnorb_up1 norb_mid restore_t vddd vddd sg13_lv_pmos w=0.6u l=0.3u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xnorb_up2 phase_b nline_a norb_mid vddd sg13_lv_pmos w=0.6u l=0.3u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xnorb_dn1 phase_b restore_t vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xnorb_dn2 phase_b nline_a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* each request waits until the other phase's nline and bootstrapped gate line are down, and nline
+* falls only after pline has risen past its inverter, so every switch line of the other phase is off
+* the sense of the gate line is thick-oxide because the line reaches vhalf plus vddd
+* the weak pull-ups let the sense hold the request low until the gate line is near its threshold
+xnora_up1 nora_mid restore_b vddd vddd sg13_lv_pmos w=0.15u l=0.3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xnora_up2 request_a nline_b nora_mid vddd sg13_lv_pmos w=0.15u l=0.3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xnora_dn1 request_a restore_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xnora_dn2 request_a nline_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xnora_dn3 request_a gate_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xnorb_up1 norb_mid restore_t vddd vddd sg13_lv_pmos w=0.15u l=0.3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xnorb_up2 request_b nline_a norb_mid vddd sg13_lv_pmos w=0.15u l=0.3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xnorb_dn1 request_b restore_t vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xnorb_dn2 request_b nline_a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xnorb_dn3 request_b gate_a vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* turn-on delay
+* the weak thick-oxide pull-down delays each phase after its request and slows with the thick-oxide
+* devices that pull the gate lines down; the inverter after it gives the line drivers a sharp edge
+* with the drawn wiring the delay is 2 ns or more at every corner, and the longer pull-downs tried
+* first gave 8 to 14 ns and slow ramps that cost through current
+xwaita_up wait_a request_a vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xwaita_dn wait_a request_a vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xpha_up phase_a wait_a vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xpha_dn phase_a wait_a vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xwaitb_up wait_b request_b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xwaitb_dn wait_b request_b vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xphb_up phase_b wait_b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xphb_dn phase_b wait_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * line drivers
 * pline low and nline high while the phase is on
 xpa_up pline_a phase_a vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-xpa_dn pline_a phase_a vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xna_up nline_a pline_a vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xna_dn nline_a pline_a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xpa_dn pline_a phase_a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xna_up nline_a pline_a vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xna_dn nline_a pline_a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xpb_up pline_b phase_b vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-xpb_dn pline_b phase_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xnb_up nline_b pline_b vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xnb_dn nline_b pline_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xpb_dn pline_b phase_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xnb_up nline_b pline_b vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xnb_dn nline_b pline_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * bootstraps
 * the gate line rides on vhalf plus vddd, so the nmos switches at 0.5 V keep a full vddd of drive at ss
 * the lines reach 1.81 V at 1.32 V and -20 C, past the 1.6 V of sg13_lv, so xbtop and xbgate are thick-oxide
+* xbgate is 1 um to pull the line below the thin-oxide threshold within 0.6 ns at ss
 xboost_a boost_top_a boost_bottom_a cap_cmim w=10u l=10u
 xbpre_a boost_top_a gate_a vddd boost_top_a sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xbtop_a gate_a pline_a boost_top_a boost_top_a sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xbgate_a gate_a pline_a vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xbgate_a gate_a pline_a vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xbbot_a boost_bottom_a pline_a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xbhalf_a boost_bottom_a gate_a vhalf vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xboost_b boost_top_b boost_bottom_b cap_cmim w=10u l=10u
 xbpre_b boost_top_b gate_b vddd boost_top_b sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xbtop_b gate_b pline_b boost_top_b boost_top_b sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xbgate_b gate_b pline_b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xbgate_b gate_b pline_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xbbot_b boost_bottom_b pline_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xbhalf_b boost_bottom_b gate_b vhalf vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * stage 1, vhalf between vref and vss
 * flying capacitors have their bottom plate on the upper terminal, so its substrate parasitic hands charge down to the lower tap
-* each 32 pF is 25 units, the largest that the kit's layout generator draws
+* each tank is 25 units, the largest that the kit's layout generator draws, and the stage 1 flying capacitor
+* is two of them, because every charge that the taps return to vref passes through it
+* its second half has the bottom plate on vhalf's side, so the two plates' parasitics hand vhalf as much
+* charge as they take from it; a third half cost more in plate parasitic than its charge sharing saved
 xfly1_1 fly1_bottom fly1_top cap_cmim w=29.15u l=29.15u
 xfly1_2 fly1_bottom fly1_top cap_cmim w=29.15u l=29.15u
 xfly1_3 fly1_bottom fly1_top cap_cmim w=29.15u l=29.15u
@@ -73,6 +96,31 @@ xfly1_22 fly1_bottom fly1_top cap_cmim w=29.15u l=29.15u
 xfly1_23 fly1_bottom fly1_top cap_cmim w=29.15u l=29.15u
 xfly1_24 fly1_bottom fly1_top cap_cmim w=29.15u l=29.15u
 xfly1_25 fly1_bottom fly1_top cap_cmim w=29.15u l=29.15u
+xfly1_26 fly1_top fly1_bottom cap_cmim w=29.15u l=29.15u
+xfly1_27 fly1_top fly1_bottom cap_cmim w=29.15u l=29.15u
+xfly1_28 fly1_top fly1_bottom cap_cmim w=29.15u l=29.15u
+xfly1_29 fly1_top fly1_bottom cap_cmim w=29.15u l=29.15u
+xfly1_30 fly1_top fly1_bottom cap_cmim w=29.15u l=29.15u
+xfly1_31 fly1_top fly1_bottom cap_cmim w=29.15u l=29.15u
+xfly1_32 fly1_top fly1_bottom cap_cmim w=29.15u l=29.15u
+xfly1_33 fly1_top fly1_bottom cap_cmim w=29.15u l=29.15u
+xfly1_34 fly1_top fly1_bottom cap_cmim w=29.15u l=29.15u
+xfly1_35 fly1_top fly1_bottom cap_cmim w=29.15u l=29.15u
+xfly1_36 fly1_top fly1_bottom cap_cmim w=29.15u l=29.15u
+xfly1_37 fly1_top fly1_bottom cap_cmim w=29.15u l=29.15u
+xfly1_38 fly1_top fly1_bottom cap_cmim w=29.15u l=29.15u
+xfly1_39 fly1_top fly1_bottom cap_cmim w=29.15u l=29.15u
+xfly1_40 fly1_top fly1_bottom cap_cmim w=29.15u l=29.15u
+xfly1_41 fly1_top fly1_bottom cap_cmim w=29.15u l=29.15u
+xfly1_42 fly1_top fly1_bottom cap_cmim w=29.15u l=29.15u
+xfly1_43 fly1_top fly1_bottom cap_cmim w=29.15u l=29.15u
+xfly1_44 fly1_top fly1_bottom cap_cmim w=29.15u l=29.15u
+xfly1_45 fly1_top fly1_bottom cap_cmim w=29.15u l=29.15u
+xfly1_46 fly1_top fly1_bottom cap_cmim w=29.15u l=29.15u
+xfly1_47 fly1_top fly1_bottom cap_cmim w=29.15u l=29.15u
+xfly1_48 fly1_top fly1_bottom cap_cmim w=29.15u l=29.15u
+xfly1_49 fly1_top fly1_bottom cap_cmim w=29.15u l=29.15u
+xfly1_50 fly1_top fly1_bottom cap_cmim w=29.15u l=29.15u
 xtank_half_1 vhalf vss cap_cmim w=29.15u l=29.15u
 xtank_half_2 vhalf vss cap_cmim w=29.15u l=29.15u
 xtank_half_3 vhalf vss cap_cmim w=29.15u l=29.15u
@@ -98,12 +146,13 @@ xtank_half_22 vhalf vss cap_cmim w=29.15u l=29.15u
 xtank_half_23 vhalf vss cap_cmim w=29.15u l=29.15u
 xtank_half_24 vhalf vss cap_cmim w=29.15u l=29.15u
 xtank_half_25 vhalf vss cap_cmim w=29.15u l=29.15u
-* 8 um: 2.9 kohm um at 1 V in ss
-xs1_ref fly1_top pline_a vref vddd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-* 4 um on the boosted line: about 1.1 kohm um at 0.5 V in ss
-xs1_bottom_half fly1_bottom gate_a vhalf vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xs1_top_half fly1_top gate_b vhalf vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xs1_bottom_low fly1_bottom nline_b vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+* switches at about half their earlier width, which the taps' end-of-conversion error allows at ss
+* 6 um: 2.9 kohm um at 1 V in ss
+xs1_ref fly1_top pline_a vref vddd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+* 3 um on the boosted line: about 1.1 kohm um at 0.5 V in ss
+xs1_bottom_half fly1_bottom gate_a vhalf vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xs1_top_half fly1_top gate_b vhalf vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xs1_bottom_low fly1_bottom nline_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * stage 2, v1q between vhalf and vss
 * both stage 2 converters run in antiphase to stage 1, so the last restore edge does not copy an unsettled vhalf into v1q
@@ -157,11 +206,11 @@ xtank_1q_22 v1q vss cap_cmim w=29.15u l=29.15u
 xtank_1q_23 v1q vss cap_cmim w=29.15u l=29.15u
 xtank_1q_24 v1q vss cap_cmim w=29.15u l=29.15u
 xtank_1q_25 v1q vss cap_cmim w=29.15u l=29.15u
-xs2_top_half fly2_top gate_b vhalf vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* 6 um: 2.3 kohm um at 0.25 V in ss
-xs2_bottom_1q fly2_bottom nline_b v1q vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xs2_top_1q fly2_top nline_a v1q vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xs2_bottom_low fly2_bottom nline_a vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+xs2_top_half fly2_top gate_b vhalf vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* 4.5 um: 2.3 kohm um at 0.25 V in ss
+xs2_bottom_1q fly2_bottom nline_b v1q vss sg13_lv_nmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u
+xs2_top_1q fly2_top nline_a v1q vss sg13_lv_nmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u
+xs2_bottom_low fly2_bottom nline_a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * stage 2, v3q between vref and vhalf
 xfly3_1 fly3_bottom fly3_top cap_cmim w=29.15u l=29.15u
@@ -214,10 +263,10 @@ xtank_3q_22 v3q vss cap_cmim w=29.15u l=29.15u
 xtank_3q_23 v3q vss cap_cmim w=29.15u l=29.15u
 xtank_3q_24 v3q vss cap_cmim w=29.15u l=29.15u
 xtank_3q_25 v3q vss cap_cmim w=29.15u l=29.15u
-xs3_ref fly3_top pline_b vref vddd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-* 16 um: 8.3 kohm um at 0.75 V in ss
-xs3_bottom_3q fly3_bottom pline_b v3q vddd sg13_lv_pmos w=16u l=0.13u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xs3_top_3q fly3_top pline_a v3q vddd sg13_lv_pmos w=16u l=0.13u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xs3_bottom_half fly3_bottom gate_a vhalf vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* v3q moves the least of the taps, so its switches are the narrowest; 6 um: 8.3 kohm um at 0.75 V in ss
+xs3_ref fly3_top pline_b vref vddd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xs3_bottom_3q fly3_bottom pline_b v3q vddd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xs3_top_3q fly3_top pline_a v3q vddd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xs3_bottom_half fly3_bottom gate_a vhalf vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 
 .ends step_generator

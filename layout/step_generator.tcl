@@ -43,21 +43,21 @@ proc strips {cell nf} {
 # name gencell w fingers l drain gate source
 set groups {
     {pmos vddd {
-        xs1_ref sg13_lv_pmos 8 4 0.13 fly1_top pline_a vref
-        xs3_top_3q sg13_lv_pmos 16 8 0.13 fly3_top pline_a v3q
+        xs1_ref sg13_lv_pmos 6 3 0.13 fly1_top pline_a vref
+        xs3_top_3q sg13_lv_pmos 6 3 0.13 fly3_top pline_a v3q
         xpa_up sg13_lv_pmos 1.2 1 0.13 pline_a phase_a vddd
-        xna_up sg13_lv_pmos 1.0 1 0.13 nline_a pline_a vddd
+        xna_up sg13_lv_pmos 0.6 1 0.13 nline_a pline_a vddd
     }}
     {nmos vss {
-        xpa_dn sg13_lv_nmos 0.6 1 0.13 pline_a phase_a vss
-        xna_dn sg13_lv_nmos 0.5 1 0.13 nline_a pline_a vss
-        xs2_top_1q sg13_lv_nmos 6 3 0.13 fly2_top nline_a v1q
-        xs2_bottom_low sg13_lv_nmos 2.5 1 0.13 fly2_bottom nline_a vss
-        xs1_bottom_half sg13_lv_nmos 4 2 0.13 fly1_bottom gate_a vhalf
-        xs3_bottom_half sg13_lv_nmos 4 2 0.13 fly3_bottom gate_a vhalf
+        xpa_dn sg13_lv_nmos 0.3 1 0.13 pline_a phase_a vss
+        xna_dn sg13_lv_nmos 0.3 1 0.13 nline_a pline_a vss
+        xs2_top_1q sg13_lv_nmos 4.5 3 0.13 fly2_top nline_a v1q
+        xs2_bottom_low sg13_lv_nmos 2 1 0.13 fly2_bottom nline_a vss
+        xs1_bottom_half sg13_lv_nmos 3 2 0.13 fly1_bottom gate_a vhalf
+        xs3_bottom_half sg13_lv_nmos 1.5 1 0.13 fly3_bottom gate_a vhalf
     }}
     {nmos vss {
-        xbgate_a sg13_hv_nmos 0.5 1 0.45 gate_a pline_a vss
+        xbgate_a sg13_hv_nmos 1.0 1 0.45 gate_a pline_a vss
     }}
     {nmos vss {
         xbhalf_a sg13_lv_nmos 0.6 1 0.13 boost_bottom_a gate_a vhalf
@@ -70,22 +70,40 @@ set groups {
         xbtop_a sg13_hv_pmos 1.0 1 0.4 gate_a pline_a boost_top_a
     }}
     {nmos vss {
-        xnora_dn1 sg13_lv_nmos 0.3 1 0.13 phase_a restore_b vss
-        xnora_dn2 sg13_lv_nmos 0.3 1 0.13 phase_a nline_b vss
+        xnorb_dn3 sg13_hv_nmos 1.0 1 0.45 request_b gate_a vss
+    }}
+    {nmos vss {
+        xwaita_dn sg13_hv_nmos 0.3 1 0.45 wait_a request_a vss
+    }}
+    {nmos vss {
+        xpha_dn sg13_lv_nmos 0.15 1 0.13 phase_a wait_a vss
+        xnora_dn1 sg13_lv_nmos 0.3 1 0.13 request_a restore_b vss
+        xnora_dn2 sg13_lv_nmos 0.3 1 0.13 request_a nline_b vss
         xrin_dn sg13_lv_nmos 0.3 1 0.13 restore_b restore vss
     }}
     {pmos vddd {
-        xnora_up2 sg13_lv_pmos 0.6 1 0.3 phase_a nline_b nora_mid
-        xnora_up1 sg13_lv_pmos 0.6 1 0.3 nora_mid restore_b vddd
+        xpha_up sg13_lv_pmos 0.3 1 0.13 phase_a wait_a vddd
+        xwaita_up sg13_lv_pmos 0.3 1 0.13 wait_a request_a vddd
+        xnora_up2 sg13_lv_pmos 0.15 1 0.3 request_a nline_b nora_mid
+        xnora_up1 sg13_lv_pmos 0.15 1 0.3 nora_mid restore_b vddd
         xrin_up sg13_lv_pmos 0.6 1 0.13 restore_b restore vddd
         xrbuf_up sg13_lv_pmos 0.6 1 0.13 restore_t restore_b vddd
-        xnorb_up1 sg13_lv_pmos 0.6 1 0.3 norb_mid restore_t vddd
-        xnorb_up2 sg13_lv_pmos 0.6 1 0.3 phase_b nline_a norb_mid
+        xnorb_up1 sg13_lv_pmos 0.15 1 0.3 norb_mid restore_t vddd
+        xnorb_up2 sg13_lv_pmos 0.15 1 0.3 request_b nline_a norb_mid
+        xwaitb_up sg13_lv_pmos 0.3 1 0.13 wait_b request_b vddd
+        xphb_up sg13_lv_pmos 0.3 1 0.13 phase_b wait_b vddd
     }}
     {nmos vss {
         xrbuf_dn sg13_lv_nmos 0.3 1 0.13 restore_t restore_b vss
-        xnorb_dn1 sg13_lv_nmos 0.3 1 0.13 phase_b restore_t vss
-        xnorb_dn2 sg13_lv_nmos 0.3 1 0.13 phase_b nline_a vss
+        xnorb_dn1 sg13_lv_nmos 0.3 1 0.13 request_b restore_t vss
+        xnorb_dn2 sg13_lv_nmos 0.3 1 0.13 request_b nline_a vss
+        xphb_dn sg13_lv_nmos 0.15 1 0.13 phase_b wait_b vss
+    }}
+    {nmos vss {
+        xwaitb_dn sg13_hv_nmos 0.3 1 0.45 wait_b request_b vss
+    }}
+    {nmos vss {
+        xnora_dn3 sg13_hv_nmos 1.0 1 0.45 request_a gate_b vss
     }}
     {pmos boost_top_b {
         xbtop_b sg13_hv_pmos 1.0 1 0.4 gate_b pline_b boost_top_b
@@ -98,33 +116,36 @@ set groups {
         xbhalf_b sg13_lv_nmos 0.6 1 0.13 boost_bottom_b gate_b vhalf
     }}
     {nmos vss {
-        xbgate_b sg13_hv_nmos 0.5 1 0.45 gate_b pline_b vss
+        xbgate_b sg13_hv_nmos 1.0 1 0.45 gate_b pline_b vss
     }}
     {nmos vss {
-        xs1_top_half sg13_lv_nmos 4 2 0.13 fly1_top gate_b vhalf
-        xs2_top_half sg13_lv_nmos 4 2 0.13 fly2_top gate_b vhalf
-        xs2_bottom_1q sg13_lv_nmos 6 3 0.13 fly2_bottom nline_b v1q
-        xs1_bottom_low sg13_lv_nmos 2.5 1 0.13 fly1_bottom nline_b vss
-        xnb_dn sg13_lv_nmos 0.5 1 0.13 nline_b pline_b vss
-        xpb_dn sg13_lv_nmos 0.6 1 0.13 pline_b phase_b vss
+        xs1_top_half sg13_lv_nmos 3 2 0.13 fly1_top gate_b vhalf
+        xs2_top_half sg13_lv_nmos 3 2 0.13 fly2_top gate_b vhalf
+        xs2_bottom_1q sg13_lv_nmos 4.5 3 0.13 fly2_bottom nline_b v1q
+        xs1_bottom_low sg13_lv_nmos 2 1 0.13 fly1_bottom nline_b vss
+        xnb_dn sg13_lv_nmos 0.3 1 0.13 nline_b pline_b vss
+        xpb_dn sg13_lv_nmos 0.3 1 0.13 pline_b phase_b vss
     }}
     {pmos vddd {
-        xnb_up sg13_lv_pmos 1.0 1 0.13 nline_b pline_b vddd
+        xnb_up sg13_lv_pmos 0.6 1 0.13 nline_b pline_b vddd
         xpb_up sg13_lv_pmos 1.2 1 0.13 pline_b phase_b vddd
-        xs3_bottom_3q sg13_lv_pmos 16 8 0.13 fly3_bottom pline_b v3q
-        xs3_ref sg13_lv_pmos 8 4 0.13 fly3_top pline_b vref
+        xs3_bottom_3q sg13_lv_pmos 6 3 0.13 fly3_bottom pline_b v3q
+        xs3_ref sg13_lv_pmos 3 2 0.13 fly3_top pline_b vref
     }}
 }
 
-# capacitors: 32 pF as 25 units, bootstrap capacitors beside their own devices
+# capacitors of 25 units each, four flying above and three tanks below, bootstrap capacitors beside their own devices
+# name, top-plate net, bottom-plate net, column, row; arrays of one pair of nets side by side in a row
+# share their plate bars, and the one listed first carries the risers
 set unit 29.15
 set arrays {
-    xfly1 fly1_bottom fly1_top
-    xfly2 fly2_bottom fly2_top
-    xfly3 fly3_bottom fly3_top
-    xtank_half vhalf vss
-    xtank_1q v1q vss
-    xtank_3q v3q vss
+    xfly1_a fly1_bottom fly1_top 0 top
+    xfly1_b fly1_top fly1_bottom 1 top
+    xfly2 fly2_bottom fly2_top 2 top
+    xfly3 fly3_bottom fly3_top 3 top
+    xtank_half vhalf vss 0.5 bottom
+    xtank_1q v1q vss 1.5 bottom
+    xtank_3q v3q vss 2.5 bottom
 }
 set boosts {xboost_a boost_top_a boost_bottom_a xbtop_a xboost_b boost_top_b boost_bottom_b xbtop_b}
 set ports {vref v3q vhalf v1q restore vddd vss}
@@ -207,7 +228,7 @@ foreach group $groups {
         lappend tie_points [expr {$x - $group_gap / 2.0}]
     }
     foreach {name gencell w nf l drain gate source} $devices {
-        set finger [expr {$w / $nf}]
+        set finger [expr {double($w) / $nf}]
         set cell [generated $gencell [list w $finger l $l nf $nf topc 0 botc 0 viasrc 0 viadrn 0 viagate 0]]
         lassign [strips $cell $nf] bbox x0 pitch yc
         lassign $bbox llx lly urx ury
@@ -316,24 +337,26 @@ foreach {name top bottom near} $boosts {
     lappend boost_plan [list $name $top $bottom $bx $bottom_x $top_x]
 }
 
-# capacitor arrays: three flying capacitors above, three tanks below
-# the middle flying capacitor's risers cross the row, the others' stay clear of it
+# capacitor arrays: flying capacitors above, tanks below
+# risers stand near the side of each array that faces the middle, so the tracks stay short; those of
+# the upper arrays over the row cross it
 set unit_pitch [expr {$unit + 1.8}]
 set half [expr {(5 * $unit_pitch - 0.6) / 2.0}]
 set center [expr {($row_left + $row_right) / 2.0}]
 set spacing [expr {2 * $half + 8.0}]
-set riser_x [list \
-    [expr {$center - $spacing - 40}] [expr {$center - $spacing - 32}] \
-    [column [expr {$center + 20}] 2.0 fly2_bottom] [column [expr {$center + 30}] 2.0 fly2_top] \
-    [expr {$center + $spacing + 8}] [expr {$center + $spacing + 16}] \
-    [expr {$center - $spacing - 24}] [expr {$center - $spacing - 16}] \
-    [expr {$center - 30}] [expr {$center - 20}] \
-    [expr {$center + $spacing + 24}] [expr {$center + $spacing + 32}]]
-set index 0
-foreach {name top bottom} $arrays {
-    reach_point b:$top [lindex $riser_x [expr {2 * $index}]]
-    reach_point b:$bottom [lindex $riser_x [expr {2 * $index + 1}]]
-    incr index
+set riser_x [dict create]
+set carried {}
+foreach {name top bottom col row} $arrays {
+    if {[lsearch $carried "$top $bottom"] >= 0} continue
+    lappend carried "$top $bottom"
+    set cx [expr {$center + ($col - 1.5) * $spacing}]
+    set inward [expr {$cx < $center ? 1.0 : -1.0}]
+    set want [expr {abs($cx - $center) > $spacing ? $cx + $inward * ($half - 20.0) : $cx + $inward * 40.0}]
+    set top_x [column $want 2.0 $top]
+    set bottom_x [column [expr {$want + $inward * 10.0}] 2.0 $bottom]
+    dict set riser_x $name [list $top_x $bottom_x]
+    reach_point b:$top $top_x
+    reach_point b:$bottom $bottom_x
 }
 
 # track rows: each channel is filled outwards from the row, control nets first and the longest
@@ -462,12 +485,9 @@ foreach plan $boost_plan {
 set array_cell [generated cap_cmim [list w $unit l $unit nx 5 ny 5]]
 set fly_edge [expr {$boost_y + 20.0}]
 set tank_edge [expr {$bottom_b - 10.0}]
-set index 0
-foreach {name top bottom} $arrays {
-    set cx [expr {$center + ($index % 3 - 1) * $spacing}]
-    set top_x [lindex $riser_x [expr {2 * $index}]]
-    set bottom_x [lindex $riser_x [expr {2 * $index + 1}]]
-    if {$index < 3} {
+foreach {name top bottom col row} $arrays {
+    set cx [expr {$center + ($col - 1.5) * $spacing}]
+    if {$row eq "top"} {
         set side -1.0
         set edge $fly_edge
     } else {
@@ -481,9 +501,18 @@ foreach {name top bottom} $arrays {
     identify $name
     select clear
 
+    # plate bars reach over the gap to a neighbour of the same nets in the same row
+    set left [expr {$cx - $half}]
+    set right [expr {$cx + $half}]
+    foreach {other other_top other_bottom other_col other_row} $arrays {
+        if {$other ne $name && $other_top eq $top && $other_bottom eq $bottom && $other_row eq $row && $other_col == $col + 1} {
+            set right [expr {$cx + $half + 8.0}]
+        }
+    }
+
     # bottom plates: metal5 bar along the edge that faces the block
     set bar [expr {$edge + $side * 3.0}]
-    rect metal5 [expr {$cx - $half}] [expr {min($edge, $bar)}] [expr {$cx + $half}] [expr {max($edge, $bar)}]
+    rect metal5 $left [expr {min($edge, $bar)}] $right [expr {max($edge, $bar)}]
     # top plates: column straps over that bar to a metal6 bar beyond it
     set inner [expr {$edge + $side * 4.0}]
     set outer [expr {$edge + $side * 7.0}]
@@ -491,7 +520,9 @@ foreach {name top bottom} $arrays {
         set sx [expr {$cx + $k * $unit_pitch}]
         rect metal6 [expr {$sx - 0.82}] [expr {min($edge, $inner)}] [expr {$sx + 0.82}] [expr {max($edge, $inner)}]
     }
-    rect metal6 [expr {$cx - $half}] [expr {min($inner, $outer)}] [expr {$cx + $half}] [expr {max($inner, $outer)}]
+    rect metal6 $left [expr {min($inner, $outer)}] $right [expr {max($inner, $outer)}]
+    if {![dict exists $riser_x $name]} continue
+    lassign [dict get $riser_x $name] top_x bottom_x
 
     # stack from the metal6 bar: via5 beside via4 on one metal5 pad
     set y1 [expr {$edge + $side * 4.5}]
@@ -511,7 +542,6 @@ foreach {name top bottom} $arrays {
     set ty [dict get $track_y b:$bottom]
     riser $bottom_x [expr {$edge + $side * 1.5}] [expr {$ty + $side * 0.3}] 2.0
     drop $bottom_x $ty 0.5
-    incr index
 }
 
 # tracks, each over its span

@@ -188,7 +188,7 @@ module sar_control (
 
   // passed[3] rises while ready is low at the end of the sixth cycle, so restore
   // gives no runt pulse at the seventh decision
-  assign restore = ready & ~passed[3] & ~one_step;
+  assign restore = hold & (~passed[8] | passed[7] & ~passed[5] | passed[4] & ~passed[3]) & ~one_step;
 
   // sequencers
   for (genvar c = 4; c < 9; c++) begin : stepped
