@@ -1,12 +1,14 @@
 .subckt bottom_switch5 bot in vref v3q vhalf v1q boost en_ref en_3q en_half en_1q_n en_low_n vddd vss weight=256
 
 * way widths follow the series equivalent weight*(512-weight)/512, so every stepped capacitor gets the time constant of b256
+* the v3q, vhalf and v1q ways only need their step mostly done within a quarter, because what is left moves
+* into the next step, so they are sized for gate energy; the vref and low ways set the accuracy and keep their size
 .param scale={weight*(512-weight)/65536}
 .param wref={max(0.15e-6, 8e-6*scale)}
-.param w3q={max(0.15e-6, 12e-6*scale)}
+.param w3q={max(0.15e-6, 6e-6*scale)}
 .param whalfn={max(0.15e-6, 24e-6*scale)}
-.param whalfp={max(0.15e-6, 8e-6*scale)}
-.param w1q={max(0.15e-6, 4e-6*scale)}
+.param whalfp={max(0.15e-6, 4e-6*scale)}
+.param w1q={max(0.15e-6, 2e-6*scale)}
 .param wlow={max(0.15e-6, 2.6e-6*scale)}
 
 * input way tracks weight*100 fF, so its width follows the weight and small ones get a longer channel
@@ -28,7 +30,7 @@ xref_dn gref en_ref gref_stack vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p a
 xref_dn2 gref_stack vddd vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * v3q way
-* 12 um at b256: 5.9 kohm um at 0.75 V, 6.3 ns at tt and 9 ns at ss
+* 6 um at b256: 5.9 kohm um at 0.75 V, 12.6 ns at tt and 18 ns at ss, 2 % of the step left after a 70 ns quarter
 x3q bot g3q v3q vddd sg13_lv_pmos w={w3q} l=0.13u ng=1 ad={w3q*0.34e-6} as={w3q*0.34e-6} pd={2*(w3q+0.34e-6)} ps={2*(w3q+0.34e-6)}
 x3q_up g3q en_3q vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 x3q_dn g3q en_3q g3q_stack vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -38,7 +40,7 @@ x3q_dn2 g3q_stack vddd vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 ad=0.051p as=0.0
 * both halves are near threshold at 0.5 V in ss at -20 C, so the nmos is sized there (55 kohm um)
 * 24 um at b256 settles the step to 2% in 40 ns at ss; wider only adds leakage from vhalf in ff at 85 C
 xhalfn bot ghalfn vhalf vss sg13_lv_nmos w={whalfn} l=0.13u ng=1 ad={whalfn*0.34e-6} as={whalfn*0.34e-6} pd={2*(whalfn+0.34e-6)} ps={2*(whalfn+0.34e-6)}
-* pmos only helps the start of the step from 0.75 V
+* pmos only helps the start of the step from 0.75 V; 4 um keeps the step within 0.1 % at ss
 xhalfp bot ghalfp vhalf vddd sg13_lv_pmos w={whalfp} l=0.13u ng=1 ad={whalfp*0.34e-6} as={whalfp*0.34e-6} pd={2*(whalfp+0.34e-6)} ps={2*(whalfp+0.34e-6)}
 xhalf1_up ghalfp en_half vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xhalf1_dn ghalfp en_half ghalfp_stack vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -47,7 +49,7 @@ xhalf2_up ghalfn ghalfp vddd vddd sg13_lv_pmos w=0.3u l=0.3u ng=1 ad=0.102p as=0
 xhalf2_dn ghalfn ghalfp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * v1q way
-* 4 um at b256: 1.2 kohm um at 0.25 V, 3.9 ns at tt
+* 2 um at b256: 1.2 kohm um at 0.25 V, 7.7 ns at tt, 2 % of the step left after a 70 ns quarter at ss
 x1q bot g1q v1q vss sg13_lv_nmos w={w1q} l=0.13u ng=1 ad={w1q*0.34e-6} as={w1q*0.34e-6} pd={2*(w1q+0.34e-6)} ps={2*(w1q+0.34e-6)}
 * long weak pull-up turns the way on slow, strong pull-down turns it off fast
 x1q_up g1q en_1q_n vddd vddd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
