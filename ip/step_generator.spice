@@ -8,34 +8,22 @@ xrbuf_dn restore_t restore_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p 
 
 * non-overlapping phases
 * phase a follows restore high, phase b restore low
-* each request waits until the other phase's nline and bootstrapped gate line are down, and nline
-* falls only after pline has risen past its inverter, so every switch line of the other phase is off
+* each phase waits until the other phase's nline and bootstrapped gate line are down, and nline falls
+* only after pline has risen past its inverter, so every switch line of the other phase is off
 * the sense of the gate line is thick-oxide because the line reaches vhalf plus vddd
-* the weak pull-ups let the sense hold the request low until the gate line is near its threshold
-xnora_up1 nora_mid restore_b vddd vddd sg13_lv_pmos w=0.15u l=0.3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xnora_up2 request_a nline_b nora_mid vddd sg13_lv_pmos w=0.15u l=0.3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xnora_dn1 request_a restore_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xnora_dn2 request_a nline_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xnora_dn3 request_a gate_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xnorb_up1 norb_mid restore_t vddd vddd sg13_lv_pmos w=0.15u l=0.3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xnorb_up2 request_b nline_a norb_mid vddd sg13_lv_pmos w=0.15u l=0.3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xnorb_dn1 request_b restore_t vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xnorb_dn2 request_b nline_a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xnorb_dn3 request_b gate_a vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-
-* turn-on delay
-* the weak thick-oxide pull-down delays each phase after its request and slows with the thick-oxide
-* devices that pull the gate lines down; the inverter after it gives the line drivers a sharp edge
-* with the drawn wiring the delay is 2 ns or more at every corner, and the longer pull-downs tried
-* first gave 8 to 14 ns and slow ramps that cost through current
-xwaita_up wait_a request_a vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xwaita_dn wait_a request_a vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xpha_up phase_a wait_a vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xpha_dn phase_a wait_a vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xwaitb_up wait_b request_b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xwaitb_dn wait_b request_b vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xphb_up phase_b wait_b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xphb_dn phase_b wait_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* the weak pull-ups let the sense hold the phase off until the gate line is near its threshold, and
+* their slow charge of the phase node and its wiring is the margin, 1.8 ns or more at every corner and
+* crossing on the drawn layout
+xnora_up1 nora_mid restore_b vddd vddd sg13_lv_pmos w=0.15u l=0.6u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xnora_up2 phase_a nline_b nora_mid vddd sg13_lv_pmos w=0.15u l=0.6u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xnora_dn1 phase_a restore_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xnora_dn2 phase_a nline_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xnora_dn3 phase_a gate_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xnorb_up1 norb_mid restore_t vddd vddd sg13_lv_pmos w=0.15u l=0.6u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xnorb_up2 phase_b nline_a norb_mid vddd sg13_lv_pmos w=0.15u l=0.6u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xnorb_dn1 phase_b restore_t vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xnorb_dn2 phase_b nline_a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xnorb_dn3 phase_b gate_a vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * line drivers
 * pline low and nline high while the phase is on

@@ -70,40 +70,28 @@ set groups {
         xbtop_a sg13_hv_pmos 1.0 1 0.4 gate_a pline_a boost_top_a
     }}
     {nmos vss {
-        xnorb_dn3 sg13_hv_nmos 1.0 1 0.45 request_b gate_a vss
+        xnorb_dn3 sg13_hv_nmos 1.0 1 0.45 phase_b gate_a vss
     }}
     {nmos vss {
-        xwaita_dn sg13_hv_nmos 0.3 1 0.45 wait_a request_a vss
-    }}
-    {nmos vss {
-        xpha_dn sg13_lv_nmos 0.15 1 0.13 phase_a wait_a vss
-        xnora_dn1 sg13_lv_nmos 0.3 1 0.13 request_a restore_b vss
-        xnora_dn2 sg13_lv_nmos 0.3 1 0.13 request_a nline_b vss
+        xnora_dn1 sg13_lv_nmos 0.3 1 0.13 phase_a restore_b vss
+        xnora_dn2 sg13_lv_nmos 0.3 1 0.13 phase_a nline_b vss
         xrin_dn sg13_lv_nmos 0.3 1 0.13 restore_b restore vss
     }}
     {pmos vddd {
-        xpha_up sg13_lv_pmos 0.3 1 0.13 phase_a wait_a vddd
-        xwaita_up sg13_lv_pmos 0.3 1 0.13 wait_a request_a vddd
-        xnora_up2 sg13_lv_pmos 0.15 1 0.3 request_a nline_b nora_mid
-        xnora_up1 sg13_lv_pmos 0.15 1 0.3 nora_mid restore_b vddd
+        xnora_up2 sg13_lv_pmos 0.15 1 0.6 phase_a nline_b nora_mid
+        xnora_up1 sg13_lv_pmos 0.15 1 0.6 nora_mid restore_b vddd
         xrin_up sg13_lv_pmos 0.6 1 0.13 restore_b restore vddd
         xrbuf_up sg13_lv_pmos 0.6 1 0.13 restore_t restore_b vddd
-        xnorb_up1 sg13_lv_pmos 0.15 1 0.3 norb_mid restore_t vddd
-        xnorb_up2 sg13_lv_pmos 0.15 1 0.3 request_b nline_a norb_mid
-        xwaitb_up sg13_lv_pmos 0.3 1 0.13 wait_b request_b vddd
-        xphb_up sg13_lv_pmos 0.3 1 0.13 phase_b wait_b vddd
+        xnorb_up1 sg13_lv_pmos 0.15 1 0.6 norb_mid restore_t vddd
+        xnorb_up2 sg13_lv_pmos 0.15 1 0.6 phase_b nline_a norb_mid
     }}
     {nmos vss {
         xrbuf_dn sg13_lv_nmos 0.3 1 0.13 restore_t restore_b vss
-        xnorb_dn1 sg13_lv_nmos 0.3 1 0.13 request_b restore_t vss
-        xnorb_dn2 sg13_lv_nmos 0.3 1 0.13 request_b nline_a vss
-        xphb_dn sg13_lv_nmos 0.15 1 0.13 phase_b wait_b vss
+        xnorb_dn1 sg13_lv_nmos 0.3 1 0.13 phase_b restore_t vss
+        xnorb_dn2 sg13_lv_nmos 0.3 1 0.13 phase_b nline_a vss
     }}
     {nmos vss {
-        xwaitb_dn sg13_hv_nmos 0.3 1 0.45 wait_b request_b vss
-    }}
-    {nmos vss {
-        xnora_dn3 sg13_hv_nmos 1.0 1 0.45 request_a gate_b vss
+        xnora_dn3 sg13_hv_nmos 1.0 1 0.45 phase_a gate_b vss
     }}
     {pmos boost_top_b {
         xbtop_b sg13_hv_pmos 1.0 1 0.4 gate_b pline_b boost_top_b
