@@ -39,7 +39,8 @@ xnb_dn nline_b pline_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.1
 * bootstraps
 * the gate line rides on vhalf plus vddd, so the nmos switches at 0.5 V keep a full vddd of drive at ss
 * the lines reach 1.81 V at 1.32 V and -20 C, past the 1.6 V of sg13_lv, so xbtop and xbgate are thick-oxide
-* xbgate is 1 um to pull the line below the thin-oxide threshold within 0.6 ns at ss
+* xbgate is 1 um, twice its earlier width, so at ss the line is below 0.25 V within 1.1 ns of pline turning
+* the pmos switches off
 xboost_a boost_top_a boost_bottom_a cap_cmim w=10u l=10u
 xbpre_a boost_top_a gate_a vddd boost_top_a sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xbtop_a gate_a pline_a boost_top_a boost_top_a sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -58,7 +59,7 @@ xbhalf_b boost_bottom_b gate_b vhalf vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.2
 * each tank is 25 units, the largest that the kit's layout generator draws, and the stage 1 flying capacitor
 * is two of them, because every charge that the taps return to vref passes through it
 * its second half has the bottom plate on vhalf's side, so the two plates' parasitics hand vhalf as much
-* charge as they take from it; a third half cost more in plate parasitic than its charge sharing saved
+* charge as they take from it; a third array cost more in plate parasitic than its charge sharing saved
 xfly1_1 fly1_bottom fly1_top cap_cmim w=29.15u l=29.15u
 xfly1_2 fly1_bottom fly1_top cap_cmim w=29.15u l=29.15u
 xfly1_3 fly1_bottom fly1_top cap_cmim w=29.15u l=29.15u
@@ -134,7 +135,9 @@ xtank_half_22 vhalf vss cap_cmim w=29.15u l=29.15u
 xtank_half_23 vhalf vss cap_cmim w=29.15u l=29.15u
 xtank_half_24 vhalf vss cap_cmim w=29.15u l=29.15u
 xtank_half_25 vhalf vss cap_cmim w=29.15u l=29.15u
-* switches at about half their earlier width, which the taps' end-of-conversion error allows at ss
+* switches at three quarters of their earlier width, those of v3q at four tenths; with a whole bit cycle to
+* each phase, 0.6 times these widths lost more in charge sharing than their gates saved, and 1.3 times
+* cost more in gate charge
 * 6 um: 2.9 kohm um at 1 V in ss
 xs1_ref fly1_top pline_a vref vddd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 * 3 um on the boosted line: about 1.1 kohm um at 0.5 V in ss

@@ -9,5 +9,5 @@ than its charge sharing saved.
 
 The capacitor is now two arrays, and the second has its bottom plate on fly1_bottom, the side towards
 vhalf. One plate's parasitic takes from vref what it hands to vhalf, and the other takes from vhalf
-what it hands to vss, so vhalf gets as much charge from them as it loses. The same run gives 0.43 % at
-slow. With one array the taps ended 1.5 % off at typ in the generator bench.
+what it hands to vss, so vhalf gets as much charge from them as it loses. The same run then gave 0.72 %
+at slow, and gives 0.43 % with the restore schedule of the notes on it. With a single array of 25 units the taps ended 1.5 % off at typ in the generator bench.

@@ -18,6 +18,11 @@ phase is down. A delay follows the request. Its first versions failed:
 | same limit at the output, 10 um long | 4.5 ns, but the falling gate line kicked the weak node to -0.42 V and 1.68 V fell across the next inverter |
 | thick-oxide pull-down of 2 um, with the drawn wiring | 8 to 14 ns, with slow ramps that cost 0.17 pJ of through current |
 
-The delay is now a thick-oxide pull-down of 0.3/0.45 um followed by a sharp inverter, and it slows with
-the thick-oxide devices that pull the gate lines down. The drawn generator gives 2.27, 5.00 and 3.07 ns
-at typ, slow and fast (`signoff sim signoff/midstep_sar.toml generator --corner typ,slow,fast`).
+A thick-oxide pull-down of 0.3/0.45 um followed by a sharp inverter then gave 2.3 to 5.0 ns, but the
+two stages' nodes and wiring drew 0.16 pJ a conversion from vddd in the generator bench. They are gone.
+Each nor drives its line driver directly, and its pull-ups are 0.15/0.6 um, so the slow charge of the
+phase node and its wiring sets the margin while the sense still holds the phase off. On the drawn
+generator the smallest non-overlap is 2.98, 3.98 and 2.67 ns at typ, slow and fast (`signoff sim
+signoff/midstep_sar.toml generator --corner typ,slow,fast`), 2.05 ns at ff, 1.32 V and -20 C, and 1.90 ns
+there with the thick-oxide devices at ss (`signoff sim signoff/crossings/crossings.toml generator_opposed
+--corner ff_cold_high`). Pull-ups of 0.45 um gave 1.43 ns at that crossing.

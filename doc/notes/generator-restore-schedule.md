@@ -12,5 +12,6 @@ a whole bit cycle to settle. restore is high from hold through cycle 1, in cycle
 (`hold & (~passed[8] | passed[7] & ~passed[5] | passed[4] & ~passed[3]) & ~one_step`). That is six
 edges, and each term changes with one bit of the pointer's thermometer while hold is steady, so restore
 has no runt. Schedules with four edges left 1.6 to 11.6 % at slow. In the generator bench on the drawn
-layout at typ the six-edge schedule drew 21.75 pJ from vref and 1.56 pJ from vddd, against 22.28 and
-1.97 pJ for cycles 1, 2, 5 and 6 that follow ready.
+layout at typ, with the interlock of that time, the six-edge schedule drew 21.75 pJ from vref and
+1.56 pJ from vddd, against 22.28 and 1.97 pJ for cycles 1, 2, 5 and 6 that follow ready. Phase changes
+half a cycle or a quarter later drew 0.06 to 0.08 pJ more from vref.
