@@ -11,7 +11,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from midstep.gate_power import PowerError, instances, power_rows, shares  # noqa: E402
+from midstep.gate_power import (GROUPS, PowerError, instances, ports, power_rows,  # noqa: E402
+                                shares, split)
 from midstep.tool_run import run_logged  # noqa: E402
 
 HELPERS = ROOT / "benches" / "logic_power"
@@ -75,8 +76,12 @@ def report_power(work, netlist, liberty, vcd, mode, load_ff, spef=None):
     if spef and not re.search(r"^parasitics read$", output, re.MULTILINE):
         raise BenchError(f"OpenSTA read no parasitics, see {work / f'sta_{mode}.log'}")
     try:
-        cells = instances(Path(netlist).read_text())
-        return shares(power_rows(report.read_text()), cells, PERIOD_NS)
+        text = Path(netlist).read_text()
+        cells = instances(text)
+        inputs, outputs = ports(text)
+        rows = power_rows(report.read_text())
+        return (shares(rows, cells, PERIOD_NS),
+                split(rows, cells, inputs, outputs, PERIOD_NS))
     except PowerError as error:
         raise BenchError(f"{error} ({report})") from None
 
@@ -131,11 +136,13 @@ def main():
         netlist = synthesise(args.work, liberty)
     for mode in modes:
         vcd = simulate(args.work, netlist, models, mode, codes, args)
-        sequencer, register, leakage = report_power(args.work, netlist, liberty, vcd, mode,
-                                                    args.load_ff, args.spef and args.spef.resolve())
+        (sequencer, register, leakage), groups = report_power(
+            args.work, netlist, liberty, vcd, mode, args.load_ff, args.spef and args.spef.resolve())
         print(f"logic_sequencer_{mode}_pj = {sequencer:.4f}")
         print(f"logic_register_{mode}_pj = {register:.4f}")
         print(f"logic_leakage_{mode}_pj = {leakage:.4f}")
+        for group in GROUPS:
+            print(f"logic_split_{group}_{mode}_pj = {groups[group]:.4f}")
 
 
 if __name__ == "__main__":

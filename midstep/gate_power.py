@@ -1,4 +1,4 @@
-"""Sequencer and register shares of a gate netlist's power report."""
+"""Sequencer and register shares of a gate netlist's power report, and its split by group."""
 import json
 import re
 
@@ -7,6 +7,15 @@ SEQUENCER = re.compile(r"^(stepped|direct)_\d+__(side_[pn]|gate)_"
                        r"|^(stepped|direct)\[\d\]\.(side_[pn]|gate)/")
 BUFFERS = re.compile(r"^sg13g2_(buf|inv)_\d+$")
 OUTPUTS = ("X", "Y", "Q")
+
+# groups of the split, in the order printed
+GROUPS = ("clock_buffers", "latches", "flip_flops", "buffers", "port_buffers", "register_logic",
+          "sequencers")
+SELF_TIMED = ("ready", "quarter")
+TREE = re.compile(r"^(clkbuf|clkload)")
+FLIP_FLOPS = re.compile(r"^sg13g2_s?df\w+$")
+LATCHES = re.compile(r"^sg13g2_dl[hl]\w*$")
+BUFFER_CELLS = re.compile(r"^sg13g2_(buf_\d+|dlygate\w+)$")
 
 
 class PowerError(ValueError):
@@ -23,6 +32,21 @@ def instances(text):
     if not cells:
         raise PowerError("no instance in the netlist")
     return cells
+
+
+def ports(text):
+    """Input and output port names of a structural Verilog netlist, bits of a bus as name[i]."""
+    found = {"input": set(), "output": set()}
+    for direction, msb, lsb, name in re.findall(
+            r"^\s*(input|output)\s+(?:\[(\d+):(\d+)\]\s*)?(\w+)\s*;", text, re.MULTILINE):
+        if msb:
+            low, high = sorted((int(msb), int(lsb)))
+            found[direction].update(f"{name}[{bit}]" for bit in range(low, high + 1))
+        else:
+            found[direction].add(name)
+    if not found["input"] or not found["output"]:
+        raise PowerError("the netlist declares no input or no output port")
+    return found["input"], found["output"]
 
 
 def sequencer_cells(cells):
@@ -78,3 +102,62 @@ def shares(rows, cells, period_ns):
     register = sum(dynamic for name, (dynamic, _) in rows.items() if name not in members) * scale
     leakage = sum(leak for _, leak in rows.values()) * scale
     return sequencer, register, leakage
+
+
+def groups(cells, inputs, outputs):
+    """The group of every instance.
+
+    clock_buffers are the buffers and inverters that carry ready or quarter from their ports,
+    each fed by a port or by another of them, and every cell that the clock tree builder named.
+    port_buffers are the other buffers fed by an input port or driving an output port. Cells
+    are then sorted by kind, and what is left is register logic.
+    """
+    missing = [port for port in SELF_TIMED if port not in inputs]
+    if missing:
+        raise PowerError(f"no input port {', '.join(missing)} in the netlist")
+    members = sequencer_cells(cells)
+    group = {name: "sequencers" for name in members}
+
+    def buffer(cell):
+        return BUFFER_CELLS.match(cell) or BUFFERS.match(cell)
+
+    clock_nets = set(SELF_TIMED)
+    changed = True
+    while changed:
+        changed = False
+        for name, (cell, pins) in cells.items():
+            if name in group or not buffer(cell) or pins.get("A") not in clock_nets:
+                continue
+            group[name] = "clock_buffers"
+            clock_nets.update(net for pin, net in pins.items() if pin in OUTPUTS and net)
+            changed = True
+    for name, (cell, pins) in cells.items():
+        if name in group:
+            continue
+        driven = {net for pin, net in pins.items() if pin in OUTPUTS}
+        if TREE.match(name):
+            group[name] = "clock_buffers"
+        elif BUFFER_CELLS.match(cell) and (pins.get("A") in inputs or driven & outputs):
+            group[name] = "port_buffers"
+        elif FLIP_FLOPS.match(cell):
+            group[name] = "flip_flops"
+        elif LATCHES.match(cell):
+            group[name] = "latches"
+        elif BUFFER_CELLS.match(cell):
+            group[name] = "buffers"
+        else:
+            group[name] = "register_logic"
+    return group
+
+
+def split(rows, cells, inputs, outputs, period_ns):
+    """Dynamic energy a conversion of each group in pJ, from average power over the sample
+    period. The groups add up to the sequencer and register shares together."""
+    if set(rows) != set(cells):
+        missing = sorted(set(cells) ^ set(rows))
+        raise PowerError(f"the power report and the netlist differ in {missing[:3]}")
+    scale = period_ns * 1e-9 * 1e12
+    energy = dict.fromkeys(GROUPS, 0.0)
+    for name, group in groups(cells, inputs, outputs).items():
+        energy[group] += rows[name][0] * scale
+    return energy
