@@ -31,9 +31,9 @@ TIMINGS = [
 RANDOM_INPUTS = 200
 
 # both ends and mid-scale, four inputs at each of 31 transitions and the random ones, then eight
-# codes with a stray ready pulse at each outp level, and three codes with a ready dip, a quarter
-# dip and a ready runt at each outp level at six decisions, in two modes
-CONVERSIONS = 2 * (7 + 4 * 31 + RANDOM_INPUTS + 8 * 2 + 3 * 6 * (1 + 1 + 2))
+# codes with a stray ready pulse at each outp level, and three codes with an early and a late
+# ready dip, a quarter dip and a ready runt at each outp level at six decisions, in two modes
+CONVERSIONS = 2 * (7 + 4 * 31 + RANDOM_INPUTS + 8 * 2 + 3 * 6 * (1 + 1 + 1 + 2))
 
 
 class BenchError(Exception):

@@ -1,27 +1,24 @@
 // The sequencers hold no flip-flops. Each way is decoded from the levels of ready and
 // quarter, gated by the capacitor's pointer bit and select flag.
 
-// kept as its own module so that synthesis leaves the pointer gating in front of the
-// decode, and only the two sequencers of the current capacitor see ready and quarter.
-// Both are held off in one-step mode, where the low way follows the select flag alone.
+// kept as its own module so that synthesis leaves the mode gating in front of the decode,
+// where only the capacitor's own gated ready and quarter arrive. Both are held off in one-step
+// mode, where the low way follows the select flag alone.
 module sequencer_gate (
-  input  logic current,
   input  logic one_step,
-  input  logic ready,
-  input  logic quarter,
+  input  logic ready_current,
+  input  logic quarter_current,
   output logic ready_gated,
   output logic quarter_gated
 );
-  logic stepping;
-
-  assign stepping      = current & ~one_step;
-  assign ready_gated   = ready & stepping;
-  assign quarter_gated = quarter & stepping;
+  assign ready_gated   = ready_current & ~one_step;
+  assign quarter_gated = quarter_current & ~one_step;
 endmodule
 
 module sequencer_stepped (
   input  logic hold,
   input  logic one_step,
+  input  logic ready_current,
   input  logic ready_gated,
   input  logic quarter_gated,
   input  logic passed,
@@ -37,9 +34,11 @@ module sequencer_stepped (
   assign en_half = select & ready_gated & quarter_gated;
   assign en_1q_n = ~(select & ~ready_gated & quarter_gated);
 
-  // the passed term turns on while the level term still holds, so the low way
-  // never drops as the pointer moves or as ready rises for the next decision
-  assign en_low_n = ~(select & (one_step | passed | (~ready_gated & ~quarter_gated)));
+  // The level term takes ready from the net that clocks the select flag, ahead of the mode gate,
+  // so the flag rises a clock-to-output delay after it and the low way cannot pulse at the
+  // capacitor's own decision. The passed term turns on while the level term still holds, so the
+  // low way never drops as the pointer moves or as ready rises for the next decision.
+  assign en_low_n = ~(select & (one_step | passed | (~ready_current & ~quarter_gated)));
 endmodule
 
 module sequencer_direct (
@@ -52,45 +51,55 @@ module sequencer_direct (
   assign en_low_n = ~select;
 endmodule
 
-// one capacitor's place in the bit pointer and its select flags
-// current changes at a falling quarter, while the step clock's quarter input is low, or during
-// the clear, while every flip-flop is held.
-module pointer_bit (
-  input  logic clear_n,
+// ready, quarter and outp reach the pointer bits of three capacitors at a time, so that each
+// edge moves only the nets of the group that the pointer is in. The group changes at a falling
+// quarter while ready is low, as the pointer does.
+module group_gate (
+  input  logic active,
   input  logic ready,
   input  logic quarter,
-  input  logic current,
   input  logic outp,
+  output logic ready_group,
+  output logic quarter_group,
+  output logic outp_group
+);
+  assign ready_group   = ready & active;
+  assign quarter_group = quarter & active;
+  assign outp_group    = outp & active;
+endmodule
+
+// one capacitor's place in the bit pointer and its select flags
+module pointer_bit (
+  input  logic clear_n,
+  input  logic ready_group,
+  input  logic quarter_group,
+  input  logic outp_group,
+  input  logic current,
   output logic passed,
   output logic select_p,
-  output logic select_n
+  output logic select_n,
+  output logic decide_clock,
+  output logic step_clock
 );
-  logic step_clock;
-  logic decide_clock;
-  logic decide_enable;
   logic decision_p;
   logic decision_n;
 
-  assign step_clock = quarter & current;
-
-  // The enable is latched while ready is low. A falling quarter while ready is high, as from a
-  // runt on ready, then moves the pointer without clocking the next capacitor's flags early.
-  always_latch
-    if (!ready)
-      decide_enable = current;
-
-  assign decide_clock = ready & decide_enable;
+  assign decide_clock = ready_group & current;
+  assign step_clock   = quarter_group & current;
 
   // outp moves at every decision of the conversion, and each move of D costs a flip-flop with
   // its clock low about half a clock edge, so D is held still except at this capacitor
-  assign decision_p = outp & decide_enable;
-  assign decision_n = ~outp & decide_enable;
+  assign decision_p = outp_group & current;
+  assign decision_n = ~outp_group & current;
 
+  // The pointer moves at a falling quarter only while ready is low. A falling quarter while
+  // ready is high, as from a dip on quarter or a runt on ready, leaves it in place, so the next
+  // capacitor's clock cannot rise before ready falls and rises again.
   always_ff @(negedge step_clock or negedge clear_n)
     if (!clear_n)
       passed <= 1'b0;
     else
-      passed <= select_p | select_n;
+      passed <= (select_p | select_n) & ~decide_clock;
 
   always_ff @(posedge decide_clock or negedge clear_n)
     if (!clear_n) begin
@@ -100,6 +109,15 @@ module pointer_bit (
       select_p <= decision_p;
       select_n <= decision_n;
     end
+endmodule
+
+// the tenth decision's clock, kept as its own module so that each half of the result has its own
+module last_gate (
+  input  logic ready_group,
+  input  logic last,
+  output logic clock
+);
+  assign clock = ready_group & last;
 endmodule
 
 module sar_control (
@@ -134,9 +152,16 @@ module sar_control (
   logic [8:0] passed;
   logic [8:0] due;
   logic [8:0] current;
+  logic [8:0] decide_clock;
+  logic [8:0] step_clock;
+  logic [2:0] active;
+  logic [2:0] ready_group;
+  logic [2:0] quarter_group;
+  logic [2:0] outp_group;
   logic       finished;
-  logic       last_enable;
-  logic       last_clock;
+  logic       last_clock_high;
+  logic       last_clock_low;
+  logic       last_bit;
 
   assign clear_n     = rst_n & hold;
   assign eoc_clear_n = rst_n & ~sample;
@@ -149,36 +174,62 @@ module sar_control (
   assign due     = {1'b1, passed[8:1]};
   assign current = due & ~passed;
 
+  // groups of capacitors 8 to 6, 5 to 3, and 2 to 0 with the tenth decision
+  assign active = {~passed[6], passed[6] & ~passed[3], passed[3]};
+
+  for (genvar g = 0; g < 3; g++) begin : group
+    group_gate gate (
+      .active(active[g]), .ready, .quarter, .outp, .ready_group(ready_group[g]),
+      .quarter_group(quarter_group[g]), .outp_group(outp_group[g])
+    );
+  end
+
   for (genvar c = 0; c < 9; c++) begin : pointer
     pointer_bit bit_c (
-      .clear_n, .ready, .quarter, .current(current[c]), .outp,
-      .passed(passed[c]), .select_p(select_p[c]), .select_n(select_n[c])
+      .clear_n, .ready_group(ready_group[c / 3]), .quarter_group(quarter_group[c / 3]),
+      .outp_group(outp_group[c / 3]), .current(current[c]), .passed(passed[c]),
+      .select_p(select_p[c]), .select_n(select_n[c]), .decide_clock(decide_clock[c]),
+      .step_clock(step_clock[c])
     );
   end
 
   // result and end of conversion
-  // last_clock rises at the tenth decision. Run then drops and parks the comparator, so ready
-  // should not rise again before the clear. The code still loads only while finished is low, so a
-  // stray ready edge cannot change it, and finished stays out of the clock to avoid a runt pulse.
-  always_latch
-    if (!ready)
-      last_enable = passed[0];
+  // The tenth decision's clock rises with ready once passed[0] is set. Run then drops and parks
+  // the comparator, so ready should not rise again before the clear. The upper bits copy the
+  // select flags, which no clock moves after the tenth decision, so a stray ready edge reloads
+  // them unchanged. The last bit comes from outp and still loads only while finished is low, and
+  // finished stays out of the clock to avoid a runt pulse. The clock has two gates, one for each
+  // half of the result.
+  last_gate high (.ready_group(ready_group[0]), .last(passed[0]), .clock(last_clock_high));
+  last_gate low (.ready_group(ready_group[0]), .last(passed[0]), .clock(last_clock_low));
 
-  assign last_clock = ready & last_enable;
+  assign last_bit = passed[0] & ~outp_group[0];
 
-  always_ff @(posedge last_clock or negedge clear_n)
+  always_ff @(posedge last_clock_high or negedge clear_n)
     if (!clear_n)
       finished <= 1'b0;
     else
       finished <= 1'b1;
 
-  always_ff @(posedge last_clock or negedge rst_n)
+  always_ff @(posedge last_clock_high or negedge rst_n)
     if (!rst_n)
-      code <= '0;
-    else if (!finished)
-      code <= {select_n, last_enable & ~outp};
+      code[9:5] <= '0;
+    else
+      code[9:5] <= select_n[8:4];
 
-  always_ff @(negedge last_clock or negedge eoc_clear_n)
+  always_ff @(posedge last_clock_low or negedge rst_n)
+    if (!rst_n)
+      code[4:1] <= '0;
+    else
+      code[4:1] <= select_n[3:0];
+
+  always_ff @(posedge last_clock_low or negedge rst_n)
+    if (!rst_n)
+      code[0] <= 1'b0;
+    else if (!finished)
+      code[0] <= last_bit;
+
+  always_ff @(negedge last_clock_high or negedge eoc_clear_n)
     if (!eoc_clear_n)
       eoc <= 1'b0;
     else
@@ -186,9 +237,10 @@ module sar_control (
 
   assign run = hold & ~finished;
 
-  // passed[3] rises while ready is low at the end of the sixth cycle, so restore
-  // gives no runt pulse at the seventh decision
-  assign restore = ready & ~passed[3] & ~one_step;
+  // restore follows ready through the groups of the first six capacitors. passed[3] moves the
+  // pointer out of them while ready is low at the end of the sixth cycle, so restore gives no
+  // runt pulse at the seventh decision.
+  assign restore = (ready_group[2] | ready_group[1]) & ~one_step;
 
   // sequencers
   for (genvar c = 4; c < 9; c++) begin : stepped
@@ -196,15 +248,18 @@ module sar_control (
     logic quarter_gated;
 
     sequencer_gate gate (
-      .current(current[c]), .one_step, .ready, .quarter, .ready_gated, .quarter_gated
+      .one_step, .ready_current(decide_clock[c]), .quarter_current(step_clock[c]), .ready_gated,
+      .quarter_gated
     );
     sequencer_stepped side_p (
-      .hold, .one_step, .ready_gated, .quarter_gated, .passed(passed[c]), .select(select_p[c]),
+      .hold, .one_step, .ready_current(decide_clock[c]), .ready_gated, .quarter_gated,
+      .passed(passed[c]), .select(select_p[c]),
       .en_ref(ref_p[c]), .en_3q(q3_p[c]), .en_half(half_p[c]),
       .en_1q_n(q1_n_p[c]), .en_low_n(low_n_p[c])
     );
     sequencer_stepped side_n (
-      .hold, .one_step, .ready_gated, .quarter_gated, .passed(passed[c]), .select(select_n[c]),
+      .hold, .one_step, .ready_current(decide_clock[c]), .ready_gated, .quarter_gated,
+      .passed(passed[c]), .select(select_n[c]),
       .en_ref(ref_n[c]), .en_3q(q3_n[c]), .en_half(half_n[c]),
       .en_1q_n(q1_n_n[c]), .en_low_n(low_n_n[c])
     );

@@ -25,6 +25,7 @@ module loop_testbench;
   localparam int READY_DIP = 2;
   localparam int QUARTER_DIP = 3;
   localparam int READY_RUNT = 4;
+  localparam int LATE_DIP = 5;
 
   localparam real VREF = 1.0;
   localparam real PERIOD = 8000.0;
@@ -89,7 +90,7 @@ module loop_testbench;
   // the disturbance of the conversion and the times it was applied at
   integer disturbance, disturbed_decision, conversion_number;
   logic   disturbance_level, injecting, disturbed;
-  real    runt_rise_at, runt_fall_at, runt_back_at, quarter_dip_at;
+  real    runt_rise_at, runt_fall_at, runt_back_at;
 
   function automatic string state_name(input integer value);
     case (value)
@@ -366,14 +367,15 @@ module loop_testbench;
     integer expected_state [TRACE];
     real    expected_time [TRACE];
     integer count, decision, final_state, final_index;
-    logic   selected, stepped, match, runt, runt_last;
+    logic   selected, stepped, match, runt, runt_last, dip;
     real    last_rise;
     real    times [TRACE];
     logic   levels [TRACE];
 
     conversions = conversions + 1;
     control_checks = control_checks + 1;
-    runt = disturbance == READY_DIP || disturbance == QUARTER_DIP || disturbance == READY_RUNT;
+    dip = disturbance == READY_DIP || disturbance == LATE_DIP;
+    runt = dip || disturbance == QUARTER_DIP || disturbance == READY_RUNT;
     runt_last = disturbance == READY_RUNT && disturbed_decision == DECISIONS;
     if (disturbance != CLEAN && !disturbed)
       fail($sformatf("disturbance %0d at decision %0d was never applied", disturbance,
@@ -451,8 +453,9 @@ module loop_testbench;
         end
       end
 
-    // restore follows ready in the first six bit cycles of four-step mode, runts included, and
-    // falls early where a falling quarter moves the pointer past capacitor 3 while ready is high
+    // restore follows ready in the first six bit cycles of four-step mode, runts included. A
+    // falling quarter while ready is high leaves the pointer on its capacitor, so restore still
+    // falls with ready at the sixth
     count = 0;
     if (!one_step)
       for (int cycle = 1; cycle <= 6; cycle++) begin
@@ -466,15 +469,14 @@ module loop_testbench;
         times[count] = ready_rise[cycle];
         levels[count] = 1'b1;
         count++;
-        if (runt && cycle == disturbed_decision && disturbance == READY_DIP) begin
+        if (runt && cycle == disturbed_decision && dip) begin
           times[count] = runt_fall_at;
           levels[count] = 1'b0;
           times[count + 1] = runt_back_at;
           levels[count + 1] = 1'b1;
           count += 2;
         end
-        times[count] = runt && cycle == disturbed_decision && cycle == 6 ? quarter_dip_at
-                                                                         : ready_fall[cycle];
+        times[count] = ready_fall[cycle];
         levels[count] = 1'b0;
         count++;
       end
@@ -490,7 +492,7 @@ module loop_testbench;
     times[1] = last_rise;
     levels[1] = 1'b0;
     expect_edges("run", run_count, run_time, run_level, 2, times, levels);
-    times[0] = runt_last || (disturbance == READY_DIP && disturbed_decision == DECISIONS) ?
+    times[0] = runt_last || (dip && disturbed_decision == DECISIONS) ?
                runt_fall_at : ready_fall[DECISIONS];
     levels[0] = 1'b1;
     times[1] = hold_fall_at - HOLD_FALL;
@@ -512,9 +514,10 @@ module loop_testbench;
 
   // A stray ready pulse comes D/2 after ready falls at the tenth decision, with outp at the given
   // level, and neither the code nor eoc may move. The runts are applied at the given decision:
-  // ready dips for 0.3 ns a fifth of the decision time after it rises, quarter dips for 0.3 ns
-  // D/4 after it rises, or ready pulses for a fifth of the decision time while the comparator
-  // decides. Every edge of a runt on ready goes round the delay line.
+  // ready dips for 0.3 ns a fifth of the decision time after it rises or D/4 after quarter rises,
+  // quarter dips for 0.3 ns D/4 after it rises, or ready pulses for a fifth of the decision time
+  // while the comparator decides. Every edge of a runt on ready goes round the delay line, so
+  // the late dip reaches quarter after ready falls.
   task automatic disturb(input integer number);
     case (disturbance)
       STRAY: begin
@@ -540,9 +543,13 @@ module loop_testbench;
         if (eoc !== 1'b1)
           fail($sformatf("eoc fell at a stray ready pulse at outp %b", disturbance_level));
       end
-      READY_DIP: begin
+      READY_DIP, LATE_DIP: begin
         wait (decisions == disturbed_decision);
-        #(decision_ns / 5.0);
+        if (disturbance == LATE_DIP) begin
+          @(posedge quarter);
+          #(delay_ns / 4.0);
+        end else
+          #(decision_ns / 5.0);
         if (number != conversion_number)
           return;
         injecting = 1'b1;
@@ -550,7 +557,6 @@ module loop_testbench;
         ready = 1'b0;
         #(DIP) runt_back_at = $realtime;
         ready = 1'b1;
-        quarter_dip_at = runt_fall_at + delay_ns / 2.0;
         #(SETTLE) injecting = 1'b0;
         disturbed = 1'b1;
       end
@@ -561,7 +567,6 @@ module loop_testbench;
         if (number != conversion_number)
           return;
         injecting = 1'b1;
-        quarter_dip_at = $realtime;
         quarter = 1'b0;
         #(DIP) quarter = 1'b1;
         #(SETTLE) injecting = 1'b0;
@@ -580,7 +585,6 @@ module loop_testbench;
         #(decision_ns / 5.0) runt_fall_at = $realtime;
         ready = 1'b0;
         outp = 1'b0;
-        quarter_dip_at = runt_fall_at + delay_ns / 2.0;
         #(SETTLE) injecting = 1'b0;
         disturbed = 1'b1;
       end
@@ -752,6 +756,7 @@ module loop_testbench;
     foreach (RUNT_CODES[index])
       foreach (RUNT_DECISIONS[decision]) begin
         add_case(centre(RUNT_CODES[index]), 0.5 * VREF, READY_DIP, RUNT_DECISIONS[decision], 1'b0);
+        add_case(centre(RUNT_CODES[index]), 0.5 * VREF, LATE_DIP, RUNT_DECISIONS[decision], 1'b0);
         add_case(centre(RUNT_CODES[index]), 0.5 * VREF, QUARTER_DIP, RUNT_DECISIONS[decision], 1'b0);
         for (int level = 0; level < 2; level++)
           add_case(centre(RUNT_CODES[index]), 0.5 * VREF, READY_RUNT, RUNT_DECISIONS[decision],
