@@ -6,16 +6,17 @@ set ready_high 78.64
 set quarter_rise 38.15
 set quarter_fall [expr {$ready_high + 37.90}]
 
-# quarter is the delay line's tap of ready, so both clocks share one waveform. The register
-# clocks, the sequencer decode and restore are gates on these two ports, and the clocks
-# propagate through them. OpenSTA infers a clock-gating check only where the gated clock reaches a
-# flip-flop or a latch, so the gates of the sequencers and of restore have none. Their enables
+# quarter is the delay line's tap of ready, so both clocks share one waveform. Each reaches the
+# logic through one buffer and a gate for each group of three capacitors, and the register
+# clocks, the sequencer decode and restore are gates after those. The clocks propagate through
+# the gates, with no tree. OpenSTA infers a clock-gating check only where the gated clock reaches
+# a flip-flop or a latch, so the gates of the sequencers and of restore have none. Their enables
 # are pointer bits, launched by a falling quarter 37.9 ns after ready falls and 45.8 ns before it
 # rises, and the static one_step.
 create_clock -name ready -period $cycle -waveform [list 0 $ready_high] [get_ports ready]
 create_clock -name quarter -period $cycle -waveform [list $quarter_rise $quarter_fall] \
   [get_ports quarter]
-if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+if {[info exists ::clocks_propagated] && $::clocks_propagated} {
   set_propagated_clock [all_clocks]
 }
 
@@ -55,3 +56,10 @@ set_input_delay -clock idle 0 [get_ports {rst_n sample}]
 # arcs untimed, so the clear as hold falls is checked by the gate-level run alone.
 set_output_delay 0 -clock ready [all_outputs]
 set_max_delay 2.0 -from [get_clocks {ready quarter idle}] -to [all_outputs]
+
+# The pointer bits move at a falling quarter while ready is low, where every stepped capacitor's
+# way already follows the levels of ready and quarter, so no output moves with them. Their paths
+# through the group and capacitor gates to the outputs are held to the time before ready rises
+# again instead, the same time that the clock-gating checks of those gates have.
+set_max_delay [expr {$cycle - $quarter_fall}] -from [all_registers -fall_clock quarter] \
+  -to [all_outputs]

@@ -1,6 +1,6 @@
 read_liberty $env(LIBERTY)
 read_db $env(ODB)
-set ::clock_tree_built 1
+set ::clocks_propagated 1
 read_sdc $env(SDC)
 read_spef $env(SPEF)
 
