@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from midstep.flow_reports import (FlowError, cell_summary, check_setup, count_pulses,  # noqa: E402
                                   first_edge_delay, icarus_models, icarus_netlist, icarus_sdf,
-                                  route_violations, worst_slack)
+                                  route_violations, unconnected_supplies, worst_slack)
 from midstep.tool_run import run_logged  # noqa: E402
 
 HELPERS = ROOT / "benches" / "flow"
@@ -66,6 +66,12 @@ def timing(work, results, kit, corner, check):
     if not (work / f"sar_control_{corner}.sdf").exists():
         raise FlowError(f"OpenSTA wrote no SDF at {corner}")
     return worst_slack(output, check)
+
+
+def supplies(work, results):
+    output = run(["openroad", "-no_init", "-no_splash", "-exit", str(HELPERS / "supplies.tcl")],
+                 work, "supplies.log", {"ODB": str(results / "6_final.odb")})
+    return unconnected_supplies(output)
 
 
 def gate_level(work, results, models, corner):
@@ -124,8 +130,11 @@ def main():
         return
     reports = work / "reports" / PLATFORM / "sar_control" / "base"
     logs = work / "logs" / PLATFORM / "sar_control" / "base"
-    violations = route_violations(reports / "5_route_drc.rpt", logs / "5_2_route.log")
+    # a cell supply pin on no net fails LVS and any power-grid check of the block
+    floating = supplies(work, results)
+    violations = route_violations(reports / "5_route_drc.rpt", logs / "5_2_route.log") + floating
     cells, area = cell_summary(logs / "6_report.log")
+    print(f"unconnected_supply_pins = {floating}")
     print(f"route_violations = {violations}")
     print(f"setup_slack_ns = {timing(work, results, kit, 'slow', 'max'):.4f}")
     print(f"hold_slack_ns = {timing(work, results, kit, 'fast', 'min'):.4f}")

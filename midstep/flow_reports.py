@@ -41,6 +41,20 @@ def route_violations(drc_report, route_log):
     return max(int(router[-1]), listed) + int(antenna[-1])
 
 
+def unconnected_supplies(output):
+    """Instance supply pins on no net, as supplies.tcl lists and counts them."""
+    checked = re.findall(r"^supply pins checked: (\d+)$", output, re.MULTILINE)
+    counted = re.findall(r"^supply pins unconnected: (\d+)$", output, re.MULTILINE)
+    listed = re.findall(r"^unconnected supply pin \S+ \S+$", output, re.MULTILINE)
+    if len(checked) != 1 or len(counted) != 1:
+        raise FlowError("no single supply pin count")
+    if int(checked[0]) == 0:
+        raise FlowError("no supply pin in the block")
+    if int(counted[0]) != len(listed):
+        raise FlowError(f"{counted[0]} unconnected supply pins counted, {len(listed)} listed")
+    return len(listed)
+
+
 def worst_slack(output, check):
     """The one 'worst slack max|min X' line that OpenSTA printed."""
     values = re.findall(rf"^worst slack {check} (\S+)$", output, re.MULTILINE)

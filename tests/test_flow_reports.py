@@ -4,7 +4,7 @@ import pytest
 
 from midstep.flow_reports import (CLEAR, WATCHED, FlowError, cell_summary, check_setup,
                                   count_pulses, expected_edges, first_edge_delay, icarus_sdf,
-                                  route_violations, worst_slack)
+                                  route_violations, unconnected_supplies, worst_slack)
 
 CASES = Path(__file__).parent / "cases"
 CODES = [0, 1023, 512, 511, 341, 682, 85, 938]
@@ -57,6 +57,33 @@ def test_garbled_drc_report_fails(tmp_path):
     report.write_text("segmentation fault\n")
     with pytest.raises(FlowError, match="unreadable"):
         route_violations(report, CASES / "flow_route.log")
+
+
+# supply pins
+
+SUPPLIES = "supply pins checked: 524\nsupply pins unconnected: 0\n"
+
+
+def test_connected_supplies():
+    assert unconnected_supplies("[INFO ODB-0227] LEF file\n" + SUPPLIES) == 0
+
+
+def test_floating_supply_pins_are_counted():
+    text = ("unconnected supply pin ready_buffer2 VDD\nunconnected supply pin ready_buffer2 VSS\n"
+            "supply pins checked: 524\nsupply pins unconnected: 2\n")
+    assert unconnected_supplies(text) == 2
+
+
+def test_supply_count_without_its_listing_fails():
+    with pytest.raises(FlowError, match="2 unconnected supply pins counted, 0 listed"):
+        unconnected_supplies(SUPPLIES.replace("unconnected: 0", "unconnected: 2"))
+
+
+def test_missing_or_empty_supply_count_fails():
+    with pytest.raises(FlowError, match="no single"):
+        unconnected_supplies("supply pins checked: 524\n")
+    with pytest.raises(FlowError, match="no supply pin"):
+        unconnected_supplies(SUPPLIES.replace("524", "0"))
 
 
 # slack

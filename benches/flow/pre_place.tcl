@@ -6,6 +6,9 @@ set buffered {}
 foreach port {ready quarter} {
   set buffer [insert_buffer -buffer_cell sg13g2_buf_1 -net $port -buffer_name ${port}_buffer \
     -net_name ${port}_buffered]
+  # the final global_connect skips instances kept from the resizer, so the supplies of the
+  # buffer are connected here, before it is kept
+  global_connect
   set_dont_touch $buffer
   set output [get_pins -of_objects $buffer -filter "direction == output"]
   lappend buffered [get_nets -of_objects $output]
