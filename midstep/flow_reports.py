@@ -11,6 +11,8 @@ WATCHED = ([f"low_n_n[{c}]" for c in range(9)] + [f"low_n_p[{c}]" for c in range
            + ["ref_d_n", "ref_d_p", "restore"])
 DECISIONS = 10
 CLEAR = DECISIONS + 1
+# bit cycles at whose falling quarter restore moves, after rising with hold
+RESTORE_MOVES = (1, 2, 4, 5, 6)
 
 
 class FlowError(ValueError):
@@ -168,6 +170,8 @@ def expected_edges(code, mode):
         raise FlowError(f"no sequence for code {code} in mode {mode}")
     edges = {(0, f"ref_{side}[{c}]"): 1 for side in "pn" for c in range(9)}
     edges[(0, "ref_d_p")] = edges[(0, "ref_d_n")] = 1
+    if mode == "four":
+        edges[(0, "restore")] = 1
     for decision in range(1, DECISIONS + 1):
         capacitor = 9 - decision
         outp = 1 - ((code >> (DECISIONS - decision)) & 1)
@@ -178,8 +182,8 @@ def expected_edges(code, mode):
             if capacitor >= 4 and mode == "four":
                 for way in ("q3", "half", "q1_n"):
                     edges[(decision, f"{way}_{side}[{capacitor}]")] = 2
-        if mode == "four" and decision <= 6:
-            edges[(decision, "restore")] = 2
+        if mode == "four" and decision in RESTORE_MOVES:
+            edges[(decision, "restore")] = 1
         if capacitor >= 0:
             other = "n" if outp else "p"
             edges[(CLEAR, f"low_n_{side}[{capacitor}]")] = 1

@@ -68,24 +68,31 @@ module group_gate (
   assign outp_group    = outp & active;
 endmodule
 
+// ready and quarter of one capacitor, on while the pointer is on it
+module capacitor_gate (
+  input  logic ready_group,
+  input  logic quarter_group,
+  input  logic current,
+  output logic decide_clock,
+  output logic step_clock
+);
+  assign decide_clock = ready_group & current;
+  assign step_clock   = quarter_group & current;
+endmodule
+
 // one capacitor's place in the bit pointer and its select flags
 module pointer_bit (
   input  logic clear_n,
-  input  logic ready_group,
-  input  logic quarter_group,
+  input  logic decide_clock,
+  input  logic step_clock,
   input  logic outp_group,
   input  logic current,
   output logic passed,
   output logic select_p,
-  output logic select_n,
-  output logic decide_clock,
-  output logic step_clock
+  output logic select_n
 );
   logic decision_p;
   logic decision_n;
-
-  assign decide_clock = ready_group & current;
-  assign step_clock   = quarter_group & current;
 
   // outp moves at every decision of the conversion, and each move of D costs a flip-flop with
   // its clock low about half a clock edge, so D is held still except at this capacitor
@@ -118,6 +125,23 @@ module last_gate (
   output logic clock
 );
   assign clock = ready_group & last;
+endmodule
+
+// restore is high from hold through bit cycle 1, in cycles 3 and 4 and in cycle 6, in four-step
+// mode. Every pointer bit enters once, so a move, which changes one bit while ready is low, moves
+// restore at most once. The module keeps synthesis from sharing these terms with the pointer
+// decode, where a shared term could pulse as a bit moves.
+module restore_gate (
+  input  logic hold,
+  input  logic one_step,
+  input  logic passed_8,
+  input  logic passed_7,
+  input  logic passed_5,
+  input  logic passed_4,
+  input  logic passed_3,
+  output logic restore
+);
+  assign restore = hold & (~passed_8 | passed_7 & ~passed_5 | passed_4 & ~passed_3) & ~one_step;
 endmodule
 
 module sar_control (
@@ -185,11 +209,14 @@ module sar_control (
   end
 
   for (genvar c = 0; c < 9; c++) begin : pointer
+    capacitor_gate gate (
+      .ready_group(ready_group[c / 3]), .quarter_group(quarter_group[c / 3]),
+      .current(current[c]), .decide_clock(decide_clock[c]), .step_clock(step_clock[c])
+    );
     pointer_bit bit_c (
-      .clear_n, .ready_group(ready_group[c / 3]), .quarter_group(quarter_group[c / 3]),
+      .clear_n, .decide_clock(decide_clock[c]), .step_clock(step_clock[c]),
       .outp_group(outp_group[c / 3]), .current(current[c]), .passed(passed[c]),
-      .select_p(select_p[c]), .select_n(select_n[c]), .decide_clock(decide_clock[c]),
-      .step_clock(step_clock[c])
+      .select_p(select_p[c]), .select_n(select_n[c])
     );
   end
 
@@ -237,10 +264,10 @@ module sar_control (
 
   assign run = hold & ~finished;
 
-  // restore follows ready through the groups of the first six capacitors. passed[3] moves the
-  // pointer out of them while ready is low at the end of the sixth cycle, so restore gives no
-  // runt pulse at the seventh decision.
-  assign restore = (ready_group[2] | ready_group[1]) & ~one_step;
+  restore_gate schedule (
+    .hold, .one_step, .passed_8(passed[8]), .passed_7(passed[7]), .passed_5(passed[5]),
+    .passed_4(passed[4]), .passed_3(passed[3]), .restore
+  );
 
   // sequencers
   for (genvar c = 4; c < 9; c++) begin : stepped

@@ -16,6 +16,8 @@ QUARTER = 50
 HIGH = 105
 LOW = 115
 CONVERSIONS = [(200, 0, 717, 2700), (3000, 1, 306, 5500)]
+# bit cycles with restore high in four-step mode; the pointer moves at the falling quarter
+RESTORE_CYCLES = (1, 3, 4, 6)
 
 
 def compile_toy(name):
@@ -118,7 +120,8 @@ def expected_outputs(conversion, previous_code, checkpoint):
     holding = stage in ("hold", "decision", "finished")
     values = {
         "run": int(stage == "hold" or (stage == "decision" and decision < 10)),
-        "restore": int(stage == "decision" and decision <= 6 and phase < 2 and not one_step),
+        "restore": int(not one_step and (stage == "hold" or stage == "decision" and (
+            decision + (phase == 3)) in RESTORE_CYCLES)),
         "eoc": int(stage == "finished"),
         "ref_d_p": int(holding),
         "ref_d_n": int(holding),
@@ -192,7 +195,8 @@ def test_smoke_edges(smoke, index):
     latency = 2.0
 
     restore = smoke.edges("restore", start, end, rising=True)
-    expected = [] if one_step else rises[:6]
+    moves = [rise + HIGH + QUARTER for rise in rises]
+    expected = [] if one_step else [start + 10, moves[1], moves[4]]
     assert len(restore) == len(expected)
     assert np.all(np.abs(restore - np.array(expected)) < latency)
 

@@ -147,9 +147,12 @@ def test_four_step_sequence_of_code_zero():
     assert edges[(1, "ref_p[8]")] == 1 and edges[(1, "low_n_p[8]")] == 1
     assert edges[(1, "q3_p[8]")] == edges[(1, "half_p[8]")] == edges[(1, "q1_n_p[8]")] == 2
     assert (1, "q3_n[8]") not in edges
-    assert edges[(6, "restore")] == 2 and (7, "restore") not in edges
+    # restore rises with hold and moves at the falling quarters that end cycles 1, 2, 4, 5 and 6
+    assert edges[(0, "restore")] == 1
+    assert [window for window in range(CLEAR + 1) if (window, "restore") in edges] == [0, 1, 2, 4, 5, 6]
+    assert all(edges[(window, "restore")] == 1 for window in (1, 2, 4, 5, 6))
     assert (6, "q3_p[3]") not in edges and edges[(6, "low_n_p[3]")] == 1
-    assert sum(1 for window, _ in edges if window == 0) == 20
+    assert sum(1 for window, _ in edges if window == 0) == 21
 
 
 def test_one_step_sequence_has_no_steps_and_no_restore():
@@ -198,9 +201,11 @@ def test_extra_and_missing_pulses_are_counted():
     text = (CASES / "flow_pulses_four.log").read_text()
     restore = WATCHED.index("restore")
     half = WATCHED.index("half_p[8]")
-    assert f"edges 0 1 {restore} 2\n" in text and f"edges 0 1 {half} 2\n" in text
-    glitch = text.replace(f"edges 0 1 {restore} 2\n", f"edges 0 1 {restore} 4\n")
+    assert f"edges 0 1 {restore} 1\n" in text and f"edges 0 1 {half} 2\n" in text
+    glitch = text.replace(f"edges 0 1 {restore} 1\n", f"edges 0 1 {restore} 3\n")
     assert count_pulses(glitch, CODES, "four") == (1, 0)
+    runt = text.replace(f"window 0 3\n", f"edges 0 3 {restore} 2\nwindow 0 3\n")
+    assert count_pulses(runt, CODES, "four") == (1, 0)
     lost = text.replace(f"edges 0 1 {half} 2\n", "")
     assert count_pulses(lost, CODES, "four") == (0, 1)
 
@@ -232,7 +237,7 @@ def test_repeated_or_unknown_counts_fail():
 
 
 def test_first_edge_delay():
-    assert first_edge_delay((CASES / "flow_pulses_four.log").read_text()) == 0.82
+    assert first_edge_delay((CASES / "flow_pulses_four.log").read_text()) == 1.19
     with pytest.raises(FlowError, match="not annotated"):
         first_edge_delay("first_edge_ns = -1.0000\n")
     with pytest.raises(FlowError, match="no single"):

@@ -36,6 +36,7 @@ module loop_testbench;
   localparam real SETTLE = 0.01;
   localparam real TOLERANCE = 0.02;
   localparam real DIP = 0.3;
+  localparam int RESTORE_CYCLES [5] = '{1, 2, 4, 5, 6};
 
   logic       rst_n, one_step, sample, hold, ready, quarter, outp;
   logic       run, restore, eoc;
@@ -75,6 +76,7 @@ module loop_testbench;
   real    ready_fall [DECISIONS + 1];
   real    quarter_rise [DECISIONS + 1];
   real    quarter_fall [DECISIONS + 1];
+  real    pointer_move [DECISIONS + 1];
   integer trace_count [SIDES][PLATES];
   integer trace_state [SIDES][PLATES][TRACE];
   real    trace_time [SIDES][PLATES][TRACE];
@@ -290,6 +292,12 @@ module loop_testbench;
     if (window && !injecting && decisions <= DECISIONS)
       quarter_fall[decisions] = $realtime;
 
+  // the pointer leaves a capacitor at the first falling quarter with ready low after its decision
+  always @(negedge quarter)
+    if (window && !injecting && decisions >= 1 && decisions <= DECISIONS && !ready &&
+        ready_fall[decisions] >= 0.0 && pointer_move[decisions] < 0.0)
+      pointer_move[decisions] = $realtime;
+
   always @(posedge hold)
     if (window)
       hold_rise_at = $realtime;
@@ -453,33 +461,20 @@ module loop_testbench;
         end
       end
 
-    // restore follows ready in the first six bit cycles of four-step mode, runts included. A
-    // falling quarter while ready is high leaves the pointer on its capacitor, so restore still
-    // falls with ready at the sixth
+    // restore rises with hold and moves with the pointer at the ends of bit cycles 1, 2, 4, 5
+    // and 6 in four-step mode. A falling quarter while ready is high leaves the pointer in place,
+    // so runts and dips do not move restore, and a late ready dip moves it early with the pointer.
     count = 0;
-    if (!one_step)
-      for (int cycle = 1; cycle <= 6; cycle++) begin
-        if (runt && cycle == disturbed_decision && disturbance == READY_RUNT) begin
-          times[count] = runt_rise_at;
-          levels[count] = 1'b1;
-          times[count + 1] = runt_fall_at;
-          levels[count + 1] = 1'b0;
-          count += 2;
-        end
-        times[count] = ready_rise[cycle];
-        levels[count] = 1'b1;
-        count++;
-        if (runt && cycle == disturbed_decision && dip) begin
-          times[count] = runt_fall_at;
-          levels[count] = 1'b0;
-          times[count + 1] = runt_back_at;
-          levels[count + 1] = 1'b1;
-          count += 2;
-        end
-        times[count] = ready_fall[cycle];
-        levels[count] = 1'b0;
+    if (!one_step) begin
+      times[0] = hold_rise_at;
+      levels[0] = 1'b1;
+      count = 1;
+      foreach (RESTORE_CYCLES[index]) begin
+        times[count] = pointer_move[RESTORE_CYCLES[index]];
+        levels[count] = RESTORE_CYCLES[index] == 2 || RESTORE_CYCLES[index] == 5;
         count++;
       end
+    end
     restore_checks = restore_checks + count + 1;
     if (runt)
       runt_checks = runt_checks + 1;
@@ -611,6 +606,7 @@ module loop_testbench;
       ready_fall[index] = -1.0;
       quarter_rise[index] = -1.0;
       quarter_fall[index] = -1.0;
+      pointer_move[index] = -1.0;
     end
     for (int side = 0; side < SIDES; side++)
       for (int plate = 0; plate < PLATES; plate++)
