@@ -1,9 +1,10 @@
 # ready and quarter are clocks, which the stock port buffering leaves out, so each gets a buffer
 # of its own here. The smallest one drives the three group gates well within the output budget.
-# The buffers and every net that the two clocks reach through gates, up to the register pins and
-# the ports, are kept from the resizer, which would otherwise buffer them as it buffers data nets.
+# outp reaches the same groups and gets the same buffer, with its port net kept from the stock
+# port buffering. The buffers and every net that the three reach through gates, up to the
+# register pins and the ports, are kept from the resizer, which would otherwise buffer them.
 set buffered {}
-foreach port {ready quarter} {
+foreach port {ready quarter outp} {
   set buffer [insert_buffer -buffer_cell sg13g2_buf_1 -net $port -buffer_name ${port}_buffer \
     -net_name ${port}_buffered]
   # the final global_connect skips instances kept from the resizer, so the supplies of the
@@ -13,6 +14,7 @@ foreach port {ready quarter} {
   set output [get_pins -of_objects $buffer -filter "direction == output"]
   lappend buffered [get_nets -of_objects $output]
 }
+set_dont_touch [get_nets outp]
 
 proc keep_clock_nets {net} {
   $net setDoNotTouch 1
