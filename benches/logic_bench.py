@@ -31,9 +31,10 @@ TIMINGS = [
 RANDOM_INPUTS = 200
 
 # both ends and mid-scale, four inputs at each of 31 transitions and the random ones, then eight
-# codes with a stray ready pulse at each outp level, and three codes with an early and a late
-# ready dip, a quarter dip and a ready runt at each outp level at six decisions, in two modes
-CONVERSIONS = 2 * (7 + 4 * 31 + RANDOM_INPUTS + 8 * 2 + 3 * 6 * (1 + 1 + 1 + 2))
+# codes with a stray ready pulse at each outp level, three codes with an early and a late ready
+# dip, a quarter dip and a ready runt at each outp level at six decisions, and four codes with
+# the residual hazard of a stray ready as quarter falls, in two modes
+CONVERSIONS = 2 * (7 + 4 * 31 + RANDOM_INPUTS + 8 * 2 + 3 * 6 * (1 + 1 + 1 + 2) + 4)
 
 
 class BenchError(Exception):
@@ -88,8 +89,8 @@ def main():
                              f"expected {CONVERSIONS}")
         print(f"loop at {name} timing (delay {delay} ns, decision {decision} ns, reset "
               f"{reset_time} ns): {figures['failures']} failures in {figures['conversions']} "
-              f"conversions, {figures['stray_checks']} stray and {figures['runt_checks']} runt "
-              f"checks, run in {time.monotonic() - start:.1f} s")
+              f"conversions, {figures['stray_checks']} stray, {figures['runt_checks']} runt and "
+              f"{figures['residual_checks']} residual hazard checks, run in {time.monotonic() - start:.1f} s")
         start = time.monotonic()
         for key in totals:
             totals[key] += figures[key]

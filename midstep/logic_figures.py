@@ -6,7 +6,8 @@ COUNT = re.compile(r"\d+")
 
 # counts that each run of the loop testbench and the reset testbench must print above zero
 LOOP_COUNTS = ["conversions", "code_checks", "sequence_checks", "step_checks", "state_checks",
-               "restore_checks", "control_checks", "stray_checks", "runt_checks"]
+               "restore_checks", "control_checks", "stray_checks", "runt_checks",
+               "residual_checks"]
 RESET_COUNTS = ["reset_cases", "reset_output_checks"]
 
 

@@ -28,6 +28,7 @@ restore_checks = 5920
 control_checks = 5030
 stray_checks = 64
 runt_checks = 3168
+residual_checks = 24
 failures = 0
 """
 
@@ -117,10 +118,11 @@ def test_loop_run_reads_every_count():
     figures = read_loop_figures(LOOP_OUTPUT)
     assert figures["stray_checks"] == 64
     assert figures["runt_checks"] == 3168
+    assert figures["residual_checks"] == 24
     assert figures["failures"] == 0
 
 
-@pytest.mark.parametrize("name", ["stray_checks", "runt_checks", "failures"])
+@pytest.mark.parametrize("name", ["stray_checks", "runt_checks", "residual_checks", "failures"])
 def test_loop_run_missing_count_fails(name):
     with pytest.raises(FigureError, match=name):
         read_loop_figures(loop_output_with(name, None))
@@ -133,7 +135,7 @@ def test_loop_run_garbled_count_fails(name, value):
         read_loop_figures(loop_output_with(name, f"{name} = {value}"))
 
 
-@pytest.mark.parametrize("name", ["stray_checks", "runt_checks"])
+@pytest.mark.parametrize("name", ["stray_checks", "runt_checks", "residual_checks"])
 def test_loop_run_zero_count_fails(name):
     with pytest.raises(FigureError, match=f"nothing checked: {name}"):
         read_loop_figures(loop_output_with(name, f"{name} = 0"))

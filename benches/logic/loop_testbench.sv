@@ -26,6 +26,7 @@ module loop_testbench;
   localparam int QUARTER_DIP = 3;
   localparam int READY_RUNT = 4;
   localparam int LATE_DIP = 5;
+  localparam int LATE_STRAY = 6;
 
   localparam real VREF = 1.0;
   localparam real PERIOD = 8000.0;
@@ -46,8 +47,15 @@ module loop_testbench;
   logic       ref_d_p, ref_d_n;
   logic       clk, line_in;
 
+  // a stray ready pulse at the logic's ports only, with its copy on quarter D/2 later
+  logic       stray_ready, stray_quarter;
+  logic       ready_in, quarter_in;
+
+  assign ready_in = ready | stray_ready;
+  assign quarter_in = quarter | stray_quarter;
+
   sar_control dut (
-    .rst_n, .one_step, .sample, .hold, .ready, .quarter, .outp,
+    .rst_n, .one_step, .sample, .hold, .ready(ready_in), .quarter(quarter_in), .outp,
     .run, .restore, .eoc, .code,
     .ref_p, .q3_p, .half_p, .q1_n_p, .low_n_p, .ref_d_p,
     .ref_n, .q3_n, .half_n, .q1_n_n, .low_n_n, .ref_d_n
@@ -58,7 +66,7 @@ module loop_testbench;
 
   // check counts
   integer conversions, code_checks, sequence_checks, step_checks, state_checks;
-  integer restore_checks, control_checks, stray_checks, runt_checks;
+  integer restore_checks, control_checks, stray_checks, runt_checks, residual_checks;
 
   // analog state
   real    vin [SIDES];
@@ -71,12 +79,12 @@ module loop_testbench;
   integer expected_code;
   real    hold_rise_at, hold_fall_at;
   integer decisions;
-  logic   decided [DECISIONS + 1];
-  real    ready_rise [DECISIONS + 1];
-  real    ready_fall [DECISIONS + 1];
-  real    quarter_rise [DECISIONS + 1];
-  real    quarter_fall [DECISIONS + 1];
-  real    pointer_move [DECISIONS + 1];
+  logic   decided [DECISIONS + 2];
+  real    ready_rise [DECISIONS + 2];
+  real    ready_fall [DECISIONS + 2];
+  real    quarter_rise [DECISIONS + 2];
+  real    quarter_fall [DECISIONS + 2];
+  real    pointer_move [DECISIONS + 2];
   integer trace_count [SIDES][PLATES];
   integer trace_state [SIDES][PLATES][TRACE];
   real    trace_time [SIDES][PLATES][TRACE];
@@ -276,12 +284,12 @@ module loop_testbench;
   always @(posedge ready)
     if (window && !injecting) begin
       decisions = decisions + 1;
-      if (decisions <= DECISIONS)
+      if (decisions <= DECISIONS + 1)
         ready_rise[decisions] = $realtime;
     end
 
   always @(negedge ready)
-    if (window && !injecting && decisions <= DECISIONS)
+    if (window && !injecting && decisions <= DECISIONS + 1)
       ready_fall[decisions] = $realtime;
 
   always @(posedge quarter)
@@ -341,7 +349,7 @@ module loop_testbench;
     end
 
   always @(posedge eoc)
-    if (window) begin
+    if (window && disturbance != LATE_STRAY) begin
       code_checks = code_checks + 1;
       if (code !== expected_code[9:0])
         fail($sformatf("code %0d at eoc, expected %0d (inputs %0.6f, %0.6f)", code, expected_code,
@@ -388,6 +396,31 @@ module loop_testbench;
     if (disturbance != CLEAN && !disturbed)
       fail($sformatf("disturbance %0d at decision %0d was never applied", disturbance,
                      disturbed_decision));
+
+    // Residual hazard: a stray ready that starts as quarter falls after a decision and lasts
+    // until its own quarter copy falls with the next decision's ready high keeps the pointer on
+    // the decided capacitor twice. The next decision takes that capacitor again, so the
+    // conversion needs one more decision and ends a bit cycle late, with a wrong code.
+    if (disturbance == LATE_STRAY) begin
+      residual_checks = residual_checks + 3;
+      if (decisions != DECISIONS + 1) begin
+        fail($sformatf("%0d decisions after a stray ready as quarter fell, expected %0d",
+                       decisions, DECISIONS + 1));
+        return;
+      end
+      times[0] = hold_rise_at;
+      levels[0] = 1'b1;
+      times[1] = ready_rise[DECISIONS + 1];
+      levels[1] = 1'b0;
+      expect_edges("run", run_count, run_time, run_level, 2, times, levels);
+      times[0] = ready_fall[DECISIONS + 1];
+      levels[0] = 1'b1;
+      times[1] = hold_fall_at - HOLD_FALL;
+      levels[1] = 1'b0;
+      expect_edges("eoc", eoc_count, eoc_time, eoc_level, 2, times, levels);
+      return;
+    end
+
     if (decisions != DECISIONS) begin
       fail($sformatf("%0d decisions in the conversion, expected %0d", decisions, DECISIONS));
       return;
@@ -567,6 +600,18 @@ module loop_testbench;
         #(SETTLE) injecting = 1'b0;
         disturbed = 1'b1;
       end
+      LATE_STRAY: begin
+        wait (decisions == disturbed_decision - 1);
+        @(negedge ready);
+        #(delay_ns / 2.0 - 1.0);
+        if (number != conversion_number)
+          return;
+        stray_ready = 1'b1;
+        #(2.0 * decision_ns + 1.0) stray_ready = 1'b0;
+        #(delay_ns / 2.0 - 2.0 * decision_ns - 1.0) stray_quarter = 1'b1;
+        #(2.0 * decision_ns + 1.0) stray_quarter = 1'b0;
+        disturbed = 1'b1;
+      end
       READY_RUNT: begin
         wait (decisions == disturbed_decision - 1);
         @(negedge clk);
@@ -600,7 +645,7 @@ module loop_testbench;
     decisions = 0;
     hold_rise_at = -1.0;
     hold_fall_at = -1.0;
-    for (int index = 0; index <= DECISIONS; index++) begin
+    for (int index = 0; index <= DECISIONS + 1; index++) begin
       decided[index] = 1'b0;
       ready_rise[index] = -1.0;
       ready_fall[index] = -1.0;
@@ -702,6 +747,8 @@ module loop_testbench;
   localparam int STRAY_CODES [8] = '{0, 1023, 1, 1022, 511, 512, 341, 682};
   localparam int RUNT_CODES [3] = '{716, 341, 682};
   localparam int RUNT_DECISIONS [6] = '{1, 4, 6, 7, 9, 10};
+  localparam int RESIDUAL_CODES [4] = '{960, 716, 307, 64};
+  localparam int RESIDUAL_DECISION = 5;
 
   task automatic make_inputs(input integer random_inputs);
     real difference, common;
@@ -758,6 +805,10 @@ module loop_testbench;
           add_case(centre(RUNT_CODES[index]), 0.5 * VREF, READY_RUNT, RUNT_DECISIONS[decision],
                    level[0]);
       end
+
+    // the residual hazard of a stray ready as quarter falls, before the fifth decision
+    foreach (RESIDUAL_CODES[index])
+      add_case(centre(RESIDUAL_CODES[index]), 0.5 * VREF, LATE_STRAY, RESIDUAL_DECISION, 1'b0);
   endtask
 
   task automatic run_mode(input logic mode);
@@ -793,6 +844,9 @@ module loop_testbench;
     control_checks = 0;
     stray_checks = 0;
     runt_checks = 0;
+    residual_checks = 0;
+    stray_ready = 1'b0;
+    stray_quarter = 1'b0;
     conversion_number = 0;
     injecting = 1'b0;
     disturbance = CLEAN;
@@ -825,6 +879,7 @@ module loop_testbench;
       $display("control_checks = %0d", control_checks);
       $display("stray_checks = %0d", stray_checks);
       $display("runt_checks = %0d", runt_checks);
+      $display("residual_checks = %0d", residual_checks);
       $display("failures = %0d", failures);
     end
     $finish;
