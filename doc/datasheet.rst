@@ -937,8 +937,15 @@ Control logic
 -------------
 
 sar_control (``rtl/sar_control.sv``) holds the bit pointer, the SAR register and the step sequencers of
-both sides. It has no clock of its own. Its flip-flops are clocked by the loop's ready and quarter, each
-only at its own event, and its way enables are decoded from the levels of ready and quarter.
+both sides. It has no clock of its own and no clock tree. Every register is clocked by ready or quarter
+gated down to the one capacitor or result it serves, so each sees only the edges of its own bit
+cycle, and the way enables are decoded from the levels of the same gated pair.
+
+ready, quarter and outp each pass one gate for each group of three capacitors (8 to 6, 5 to 3, and 2
+to 0 with the tenth decision), enabled by ~passed[6], passed[6] & ~passed[3] and passed[3], and then
+the capacitor's own gate, enabled by its pointer bit current[c] = passed[c+1] & ~passed[c] (passed[9]
+read as 1). An edge of ready or quarter therefore moves only the nets of the group and the capacitor
+that the pointer is on. The group and pointer enables move only at a falling quarter with ready low.
 
 .. list-table::
    :header-rows: 1
@@ -947,36 +954,44 @@ only at its own event, and its way enables are decoded from the levels of ready 
      - Clocked by
      - Function
    * - passed[c], one a capacitor
-     - falling edge of quarter while the pointer is on capacitor c
-     - thermometer of the capacitors already decided, from 8 down. Its first falling quarter comes
-       before any decision and passes capacitor 8 with its flags clear, as the first decision only
-       selects a side.
+     - falling edge of quarter gated for capacitor c
+     - thermometer of the capacitors already decided, from 8 down. It takes (select_p[c] | select_n[c])
+       & ~decide_clock[c], so it moves only at a falling quarter with ready low. The first falling
+       quarter after run rises comes before any decision and leaves capacitor 8 in place.
    * - select_p[c], select_n[c]
-     - rising edge of ready gated by a latch of the pointer bit, transparent while ready is low
-     - the decision for capacitor c, which side is discharged
-   * - code, finished
-     - rising edge of ready gated by a latch of passed[0], at the tenth decision
-     - the result, loaded once while finished is low
+     - rising edge of ready gated for capacitor c (decide_clock[c])
+     - the decision for capacitor c, which side is discharged. Their data are outp gated by the
+       pointer bit, so they stay still at every other capacitor.
+   * - code[9:1]
+     - latches of select_n[8:0], open while the tenth decision's clock is high and through reset
+     - the result's upper bits. No clock moves a select flag after the tenth decision.
+   * - code[0], finished
+     - rising edge of ready gated by group 2 to 0 and passed[0] (the tenth decision's clock)
+     - the last bit from outp, loaded once while finished is low
    * - eoc
      - falling edge of the same clock, cleared while sample is high
      - end of conversion, about D after the code is loaded
    * - way enables, restore, run
      - none (decoded)
-     - ref, 3q, half, 1q and low ways of the five largest capacitors of each side from ready and quarter
-       gated by the pointer and the select flag; ref and low ways of the others; restore follows ready
-       for the first six bit cycles in four-step mode
+     - ref, 3q, half, 1q and low ways of the five largest capacitors of each side from the capacitor's
+       gated ready and quarter, its select flag and one_step; ref and low ways of the others; restore
+       and run from the pointer, hold and one_step
 
-hold and rst_n clear the pointer and the select flags. The latched enables change only while ready is
-low, so a runt on ready or a falling quarter while ready is high cannot clock the next capacitor's flags
-early. A runt during the tenth decision is taken as that decision and can cost 1 LSB.
+hold and rst_n clear the pointer, the select flags and finished. In four-step mode restore is
+hold & (~passed[8] | passed[7] & ~passed[5] | passed[4] & ~passed[3]), which is high from hold through
+bit cycle 1, in cycles 3 and 4 and in cycle 6, so the generator reconfigures as hold rises and at the
+falling quarters that end cycles 1, 2, 4, 5 and 6. Each pointer bit enters that expression once and
+moves alone with ready low, so restore moves once at each of those quarters and nowhere else. In
+one-step mode restore stays low.
 
 The command bench logic (``benches/logic_bench.py``) builds a Verilator testbench that closes the loop
 through a behavioural model of the two arrays, the comparator and the delay line. It converts 331 inputs
 (both ends, mid-scale, four inputs at each of 31 major transitions and 200 seeded random ones) in each
 mode at three loop timings (D of 40, 93 and 160 ns), and checks every code and the sequence and timing of
 every way enable, restore, run and eoc. It then converts eight codes with a stray ready pulse after the
-tenth decision at each level of outp, and three codes with a dip on ready, a dip on quarter and a runt on
-ready at decisions 1, 4, 6, 7, 9 and 10, where only the capacitor being decided may move. An Icarus
+tenth decision at each level of outp, three codes with an early and a late dip on ready, a dip on quarter
+and a runt on ready at decisions 1, 4, 6, 7, 9 and 10, where only the capacitor being decided may move,
+and four codes with the residual hazard below, which must take exactly one more decision. An Icarus
 testbench holds rst_n low with the other inputs unknown or at either level in 128 combinations and counts
 the outputs that stay unknown.
 
@@ -987,18 +1002,26 @@ the outputs that stay unknown.
      - Value
      - Row
    * - failures
-     - 0 in 2514 conversions, 192 stray-pulse and 9504 runt checks
+     - 0 in 2646 conversions, 192 stray-pulse, 11880 runt and 72 residual-hazard checks
      - logic_bench, at most 0
    * - unknown outputs after reset
      - 0 in 128 cases
      - logic_reset, at most 0
 
-The figures were printed by the logic bench in ``signoff run signoff/midstep_sar.toml``.
+The figures were printed by ``signoff sim signoff/midstep_sar.toml logic``. The planted fault
+``tests/faults/sequencer_steps_swapped.patch``, applied to a copy of the design, gives 6465 failures in
+``benches/logic_bench.py`` run there.
 
 The control logic goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform
-ihp-sg13g2, cells sg13g2_stdcell) by the command bench flow (``benches/flow.py``), on a 100 um square
-core in a 150 um die. The routed block holds 341 cells in 5151 um2. The constraints (``benches/flow/sar_control.sdc``) describe the loop at fast, where it runs
-shortest, from ``signoff sim signoff/midstep_sar.toml loop --corner fast``.
+ihp-sg13g2, cells sg13g2_stdcell) by the command bench flow (``benches/flow.py``). Synthesis keeps every
+module whole, so the gating stays in front of each decode. Before placement, ready, quarter and outp each
+get one sg13g2_buf_1, whose supplies are connected at once, and the buffers and the 133 nets that the
+three reach through gates, up to register pins and ports, are kept from the resizer. The tree builder is
+given no clock, so no clock tree is built. The other inputs get the stock port buffers and the
+outputs none. The core is 75 um
+square in a 125 um die at a placement density of 0.75. The routed block holds 271 cells in 3879 um2. The
+constraints (``benches/flow/sar_control.sdc``) describe the loop at fast, where it runs shortest, from
+``signoff sim signoff/midstep_sar.toml loop --corner fast``.
 
 .. list-table::
    :header-rows: 1
@@ -1011,8 +1034,8 @@ shortest, from ``signoff sim signoff/midstep_sar.toml loop --corner fast``.
      - clock on its port, same period, rising 38.15 ns after ready rises and falling 37.90 ns after
        ready falls
    * - register clocks
-     - gated from ready and quarter and propagated through the gates, the latched enables borrowing
-       time, with clock-gating checks where a gated clock reaches a flip-flop or a latch
+     - gated from ready and quarter and propagated through the gates, with clock-gating checks where a
+       gated clock reaches a flip-flop or a latch
    * - outp
      - settles 0.4 ns before ready rises (setup), changes no earlier than 0.1 ns before ready falls
        (hold)
@@ -1022,21 +1045,28 @@ shortest, from ``signoff sim signoff/midstep_sar.toml loop --corner fast``.
      - timed from a virtual clock halfway between a falling ready and a falling quarter
    * - outputs
      - settle within 2 ns of the edge that moves them, counted from the clock port
+   * - pointer flip-flops to outputs
+     - within the 45.83 ns before ready rises again, in place of the 2 ns budget
+   * - select flags to code latches
+     - two bit cycles for setup, one for hold
    * - derate and corners
      - 0.95 early and 1.05 late, setup on the slow Liberty (1.08 V, 125 C), hold on the fast one
        (1.32 V, -40 C)
 
-Clock trees are built only on ready, quarter, the tenth decision's clock and the nine decision clocks.
-Each sequencer's gated ready and quarter drive its decode directly. The constraints hold no false or
-multicycle path. OpenSTA leaves the flip-flops' clear-to-output arcs untimed, so the clear as hold falls
-is checked only by the gate-level run, and the sequencer and restore gates get no clock-gating check,
-because no register follows them. Their enables are pointer bits, which move 37.9 ns after ready falls
-and 45.8 ns before it rises.
+The two exceptions follow from the clocking. The pointer bits move at a falling quarter with ready low,
+where every stepped capacitor's ways already follow the levels of ready and quarter, so no output moves
+with them, and their paths through the group and capacitor gates are held to the same window as the
+clock-gating checks of those gates. The select flags move only at their own decisions, the last one a
+bit cycle before the tenth decision opens the code latches, so the same-edge path that OpenSTA would
+otherwise time into an open latch does not occur. OpenSTA leaves the flip-flops' clear-to-output arcs
+untimed, so the clear as hold falls is checked only by the gate-level run, and the sequencer and restore
+gates get no clock-gating check, because no register follows them.
 
 The gate-level run simulates the routed netlist in Icarus with the kit's cell models and OpenSTA's SDF
 at slow and at fast. It converts eight codes (0, 1023, 512, 511, 341, 682, 85 and 938) in both modes and
 counts every edge of the way enables and of restore, from hold rising through each decision to the clear
-as hold falls, against the expected sequence.
+as hold falls, against the expected sequence. The flow bench also counts the cells' supply pins that are
+on no net in the final database.
 
 .. list-table::
    :header-rows: 1
@@ -1044,25 +1074,91 @@ as hold falls, against the expected sequence.
    * - Figure
      - Value
      - Row
-   * - router, DRC and antenna violations
-     - 0
+   * - router, DRC and antenna violations, and supply pins on no net
+     - 0 (0 of 1440 supply pins)
      - flow_routed, at most 0
    * - worst setup slack at slow
-     - 0 ns
+     - 0.0655 ns, outp to the data of code[0]
      - flow_setup, at least 0
    * - worst hold slack at fast
-     - 0.110 ns
+     - 0.1894 ns, finished to the data of code[0]
      - flow_hold, at least 0
    * - extra or missing pulses, slow and fast, both modes
      - 0
      - flow_pulses, at most 0
 
-The setup slack is exactly 0 because the pointer bits reach the ten decision-enable latches while
-they are transparent, and OpenSTA gives such a latch input 0 slack. The worst setup slack on a
-flip-flop or an output is 0.13 ns (low_n_n[4]), the select flags capture outp with 0.26 ns to spare,
-and the clock-gating checks behind the latches have about 45 ns. The hold figure is the clock-gating
-hold of capacitor 8's decision gate. The figures were printed by the flow bench in ``signoff run
-signoff/midstep_sar.toml``, where the flow took 2.1 minutes.
+The figures were printed by ``signoff sim signoff/midstep_sar.toml flow``, where the flow took 1.8
+minutes. On its final database with the constraints and the slow Liberty, report_checks to all outputs
+gives 1.63 ns for the slowest (q3_n[4]) against the 2 ns budget.
+
+Energy of the control logic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The energy of the routed netlist is the report_power estimate of the typical Liberty with the activity
+of a gate-level run through the energy bench's eight codes at the typical loop timing (ready high 97.03
+ns, low 106.10 ns, quarter 47.55 ns behind it, from ``signoff sim signoff/midstep_sar.toml loop --corner
+typ``) and 5 fF on every output, printed by ``benches/logic_power.py four one --codes 64 192 320 448 576
+704 832 960 --ready-high 97.03 --ready-low 106.10 --quarter 47.55 --load-ff 5`` with the netlist and
+parasitics of the flow run above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - four-step
+     - one-step
+   * - clock buffers (the port buffers of ready and quarter)
+     - 0.59 pJ
+     - 0.59 pJ
+   * - latches (code[9:1])
+     - 0.43 pJ
+     - 0.43 pJ
+   * - flip-flops (30)
+     - 3.94 pJ
+     - 3.94 pJ
+   * - other buffers (placement buffers on hold and the clear)
+     - 0.45 pJ
+     - 0.45 pJ
+   * - port buffers (outp and the other inputs)
+     - 0.28 pJ
+     - 0.28 pJ
+   * - other register logic (group, capacitor and data gates, pointer decode, restore, clears)
+     - 3.92 pJ
+     - 3.83 pJ
+   * - sequencers
+     - 1.72 pJ
+     - 1.15 pJ
+   * - leakage
+     - 0.37 pJ
+     - 0.37 pJ
+   * - total
+     - 11.69 pJ
+     - 11.03 pJ
+
+Synthesised, with no wires and the ports undriven, the same command without the netlist gives 9.18 pJ
+in four-step mode and 8.59 pJ in one-step mode. The flip-flops are the largest part. report_power counts
+53 to 64 fJ for a clock cycle of sg13g2_dfrbpq_1 and about 12 fJ for each move of its data while its
+clock is low, and each select flag and pointer bit draws 120 to 150 fJ a conversion with its clear. The
+aim of at most 8 pJ in four-step mode is not met, and the part of the logic that is left once the
+flip-flops, latches, sequencers and leakage are counted (6.46 pJ) is 5.23 pJ for carrying about 60
+edges of ready, quarter and outp through a buffer and two levels of gates, and hold and the clear to
+their loads.
+
+Residual hazards
+~~~~~~~~~~~~~~~~
+
+A runt during the tenth decision is taken as that decision and can cost 1 LSB, because the code then
+loads once. A ready edge within the setup and hold window of a pointer bit around a falling quarter can
+go either way. A rising ready while the pointer is still on a decided capacitor, between its falling
+ready and its falling quarter with the comparator held in reset, clocks that capacitor's flags again
+with outp low. If it is still high as quarter falls, the pointer stays, and if it lasts until its own
+quarter copy falls with the next decision's ready high (about 12 ns at the typical loop timing and 9 ns
+at fast), the pointer stays through the next decision as well. That decision then takes the same
+capacitor again, every later one lands one capacitor high, and the conversion needs an eleventh ready to
+end, a bit cycle late and with a wrong code. The logic bench keeps this case with its expected result at
+the fifth decision. A fix would have to move the pointer at the later of the falling quarter and the
+falling ready, which needs one more flip-flop for each capacitor, and the hold of the pointer while ready
+is high is what keeps a runt on ready and a dip on quarter from moving it.
 
 Layout
 ------

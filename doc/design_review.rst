@@ -236,3 +236,62 @@ new design side by side in Icarus and Verilator and compared every port.
 The reviewer also asked for a check on transistors that ready never rises while run is low. No bench
 measures that yet. On transistors the tenth decision is checked only through the codes and the row
 code_before_eoc of the conversion and staircase benches.
+
+Review of the control logic's energy
+------------------------------------
+
+On the specification's count the saving covers the whole vddd rail, so the whole control logic counts.
+The routed logic drew 26.66 pJ a conversion in four-step mode (``benches/logic_power.py`` with the
+settings of the datasheet's Control logic section), mostly in clock trees, ten enable latches and
+resizer buffers that followed every edge of ready or quarter. The change moves each pointer bit at a
+falling quarter only while its capacitor's decision clock is low, so the enable latches go, passes
+ready, quarter and outp through one gate for each group of three capacitors, and builds no clock tree.
+It was put to one reviewer who had no part in it and was given only the specification and the changed
+design. The reviewer ran the earlier and the changed RTL side by side in Icarus under 34,250 disturbed
+runs at typical and fast loop timing in both modes, the routed netlist with OpenSTA's delays at slow and
+fast in 35,716 runs, static timing at three corners and the routed netlist's energy. In normal
+conversions both designs gave the same outputs at every instant. The restore schedule, the code latches
+and the sequencers' mode gating changed after the review. They were checked by the logic and flow
+benches and not reviewed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 22
+     - The buffers that the flow puts on ready and quarter before placement, and keeps from the resizer,
+       are skipped by the final global_connect (ODB-0383). Their VDD and VSS pins were on no net in the
+       final database and missing from the supply nets of the DEF, four floating supply pins for any
+       LVS, power-grid or IR check, although the GDS abuts them to the rails.
+     - minor
+     - Supplies are connected as each buffer is inserted, before it is kept.
+     - the flow bench, which counts the cells' supply pins on no net among the violations of
+       flow_routed (0 of 1440)
+   * - 23
+     - A rising ready on a capacitor already decided, between its falling ready and its falling quarter
+       with the comparator in reset, that is still high as quarter falls and lasts until its own quarter
+       copy falls with the next decision's ready high (about 12 ns at typical and 9 ns at fast loop
+       timing) holds the pointer twice. At the fifth decision the next decision retakes capacitor 5,
+       every later one lands one capacitor high, and ten ready pulses no longer end the conversion
+       (eoc low, code 0 in 32 of 32 such runs, where the earlier design gave the right code in 24 and
+       one re-clocked flag in 8).
+     - minor, only with a stray ready while the comparator is held in reset
+     - None. The hold of the pointer while ready is high keeps a runt on ready and a dip on quarter
+       (finding 21) from moving it, and moving the pointer at the later of the falling quarter and the
+       falling ready needs one more flip-flop for each capacitor. The case is a residual hazard of the
+       datasheet's Control logic section.
+     - the logic bench, which gives four codes this stray at the fifth decision in both modes at each
+       loop timing and expects exactly one more decision, with run and eoc a bit cycle late (72
+       checks); the earlier design, given the same restore, fails that expectation with ten decisions
+
+The reviewer also found that Verilator's lint with -Wall stops on two unused bits of the gated clocks
+(decide_clock[3:0] and step_clock[3:0]). Each capacitor's gated ready and quarter now come from a gate
+module of their own, and the cosim wrapper with the design passes ``verilator --lint-only -Wall
+-Wno-DECLFILENAME``. report_power with the constraints' clocks loaded counts the clock nets at the
+162 ns period and gives about 42 pJ, so the energy is taken from the gate-level run's activity alone, as
+``benches/logic_power.py`` does.
