@@ -1139,10 +1139,9 @@ Synthesised, with no wires and the ports undriven, the same command without the 
 in four-step mode and 8.59 pJ in one-step mode. The flip-flops are the largest part. report_power counts
 53 to 64 fJ for a clock cycle of sg13g2_dfrbpq_1 and about 12 fJ for each move of its data while its
 clock is low, and each select flag and pointer bit draws 120 to 150 fJ a conversion with its clear. The
-aim of at most 8 pJ in four-step mode is not met, and the part of the logic that is left once the
-flip-flops, latches, sequencers and leakage are counted (6.46 pJ) is 5.23 pJ for carrying about 60
-edges of ready, quarter and outp through a buffer and two levels of gates, and hold and the clear to
-their loads.
+flip-flops, latches, sequencers and leakage take 6.46 pJ in four-step mode, and the other 5.23 pJ
+carries about 60 edges of ready, quarter and outp through a buffer and two levels of gates, and hold and
+the clear to their loads.
 
 Residual hazards
 ~~~~~~~~~~~~~~~~
