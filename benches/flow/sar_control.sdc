@@ -66,8 +66,8 @@ set_max_delay [expr {$cycle - $quarter_fall}] -from [all_registers -fall_clock q
 
 # The code latches open at the tenth decision and take the select flags, which move only at
 # their own decisions, the last of them one bit cycle earlier. The same-edge path that OpenSTA
-# would time from a select flag into an open latch does not occur, so the flags are given one
-# bit cycle.
+# would time from a select flag into an open latch does not occur, so those paths get a second
+# bit cycle for setup, and hold is checked against the edge before.
 set_multicycle_path 2 -setup -from [all_registers -edge_triggered] \
   -to [all_registers -level_sensitive]
 set_multicycle_path 1 -hold -from [all_registers -edge_triggered] \
