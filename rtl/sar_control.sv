@@ -1,13 +1,26 @@
 // The sequencers hold no flip-flops. Each way is decoded from the levels of ready and
 // quarter, gated by the capacitor's pointer bit and select flag.
 
-// ready and quarter arrive already gated by the capacitor's pointer bit, so they move only in
-// its own bit cycle. In one-step mode the steps stay off and the low way follows the select flag.
+// kept as its own module so that synthesis leaves the mode gating in front of the decode,
+// where only the capacitor's own gated ready and quarter arrive. Both are held off in one-step
+// mode, where the low way follows the select flag alone.
+module sequencer_gate (
+  input  logic one_step,
+  input  logic ready_current,
+  input  logic quarter_current,
+  output logic ready_gated,
+  output logic quarter_gated
+);
+  assign ready_gated   = ready_current & ~one_step;
+  assign quarter_gated = quarter_current & ~one_step;
+endmodule
+
 module sequencer_stepped (
   input  logic hold,
   input  logic one_step,
-  input  logic ready,
-  input  logic quarter,
+  input  logic ready_current,
+  input  logic ready_gated,
+  input  logic quarter_gated,
   input  logic passed,
   input  logic select,
   output logic en_ref,
@@ -16,19 +29,16 @@ module sequencer_stepped (
   output logic en_1q_n,
   output logic en_low_n
 );
-  logic stepping;
+  assign en_ref  = hold & ~select;
+  assign en_3q   = select & ready_gated & ~quarter_gated;
+  assign en_half = select & ready_gated & quarter_gated;
+  assign en_1q_n = ~(select & ~ready_gated & quarter_gated);
 
-  assign stepping = select & ~one_step;
-  assign en_ref   = hold & ~select;
-  assign en_3q    = stepping & ready & ~quarter;
-  assign en_half  = stepping & ready & quarter;
-  assign en_1q_n  = ~(stepping & ~ready & quarter);
-
-  // ready here is the net that clocks the select flag, so the flag rises a clock-to-output delay
-  // after it and the low way's level term cannot pulse at the capacitor's own decision. The
-  // passed term turns on while the level term still holds, so the low way never drops as the
-  // pointer moves or as ready rises for the next decision.
-  assign en_low_n = ~(select & (one_step | passed | (~ready & ~quarter)));
+  // The level term takes ready from the net that clocks the select flag, ahead of the mode gate,
+  // so the flag rises a clock-to-output delay after it and the low way cannot pulse at the
+  // capacitor's own decision. The passed term turns on while the level term still holds, so the
+  // low way never drops as the pointer moves or as ready rises for the next decision.
+  assign en_low_n = ~(select & (one_step | passed | (~ready_current & ~quarter_gated)));
 endmodule
 
 module sequencer_direct (
@@ -267,14 +277,23 @@ module sar_control (
 
   // sequencers
   for (genvar c = 4; c < 9; c++) begin : stepped
+    logic ready_gated;
+    logic quarter_gated;
+
+    sequencer_gate gate (
+      .one_step, .ready_current(decide_clock[c]), .quarter_current(step_clock[c]), .ready_gated,
+      .quarter_gated
+    );
     sequencer_stepped side_p (
-      .hold, .one_step, .ready(decide_clock[c]), .quarter(step_clock[c]), .passed(passed[c]),
-      .select(select_p[c]), .en_ref(ref_p[c]), .en_3q(q3_p[c]), .en_half(half_p[c]),
+      .hold, .one_step, .ready_current(decide_clock[c]), .ready_gated, .quarter_gated,
+      .passed(passed[c]), .select(select_p[c]),
+      .en_ref(ref_p[c]), .en_3q(q3_p[c]), .en_half(half_p[c]),
       .en_1q_n(q1_n_p[c]), .en_low_n(low_n_p[c])
     );
     sequencer_stepped side_n (
-      .hold, .one_step, .ready(decide_clock[c]), .quarter(step_clock[c]), .passed(passed[c]),
-      .select(select_n[c]), .en_ref(ref_n[c]), .en_3q(q3_n[c]), .en_half(half_n[c]),
+      .hold, .one_step, .ready_current(decide_clock[c]), .ready_gated, .quarter_gated,
+      .passed(passed[c]), .select(select_n[c]),
+      .en_ref(ref_n[c]), .en_3q(q3_n[c]), .en_half(half_n[c]),
       .en_1q_n(q1_n_n[c]), .en_low_n(low_n_n[c])
     );
   end
