@@ -68,31 +68,24 @@ module group_gate (
   assign outp_group    = outp & active;
 endmodule
 
-// ready and quarter of one capacitor, on while the pointer is on it
-module capacitor_gate (
-  input  logic ready_group,
-  input  logic quarter_group,
-  input  logic current,
-  output logic decide_clock,
-  output logic step_clock
-);
-  assign decide_clock = ready_group & current;
-  assign step_clock   = quarter_group & current;
-endmodule
-
 // one capacitor's place in the bit pointer and its select flags
 module pointer_bit (
   input  logic clear_n,
-  input  logic decide_clock,
-  input  logic step_clock,
+  input  logic ready_group,
+  input  logic quarter_group,
   input  logic outp_group,
   input  logic current,
   output logic passed,
   output logic select_p,
-  output logic select_n
+  output logic select_n,
+  output logic decide_clock,
+  output logic step_clock
 );
   logic decision_p;
   logic decision_n;
+
+  assign decide_clock = ready_group & current;
+  assign step_clock   = quarter_group & current;
 
   // outp moves at every decision of the conversion, and each move of D costs a flip-flop with
   // its clock low about half a clock edge, so D is held still except at this capacitor
@@ -118,6 +111,7 @@ module pointer_bit (
     end
 endmodule
 
+// the tenth decision's clock
 module last_gate (
   input  logic ready_group,
   input  logic last,
@@ -185,8 +179,11 @@ module sar_control (
   logic [8:0] passed;
   logic [8:0] due;
   logic [8:0] current;
+  // the direct capacitors, 3 to 0, use their gated clocks inside the pointer only
+  // verilator lint_off UNUSEDSIGNAL
   logic [8:0] decide_clock;
   logic [8:0] step_clock;
+  // verilator lint_on UNUSEDSIGNAL
   logic [2:0] active;
   logic [2:0] ready_group;
   logic [2:0] quarter_group;
@@ -218,14 +215,11 @@ module sar_control (
   end
 
   for (genvar c = 0; c < 9; c++) begin : pointer
-    capacitor_gate gate (
-      .ready_group(ready_group[c / 3]), .quarter_group(quarter_group[c / 3]),
-      .current(current[c]), .decide_clock(decide_clock[c]), .step_clock(step_clock[c])
-    );
     pointer_bit bit_c (
-      .clear_n, .decide_clock(decide_clock[c]), .step_clock(step_clock[c]),
+      .clear_n, .ready_group(ready_group[c / 3]), .quarter_group(quarter_group[c / 3]),
       .outp_group(outp_group[c / 3]), .current(current[c]), .passed(passed[c]),
-      .select_p(select_p[c]), .select_n(select_n[c])
+      .select_p(select_p[c]), .select_n(select_n[c]), .decide_clock(decide_clock[c]),
+      .step_clock(step_clock[c])
     );
   end
 
