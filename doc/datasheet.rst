@@ -1015,11 +1015,11 @@ The figures were printed by ``signoff sim signoff/midstep_sar.toml logic``. The 
 The control logic goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform
 ihp-sg13g2, cells sg13g2_stdcell) by the command bench flow (``benches/flow.py``). Synthesis keeps every
 module whole, so the gating stays in front of each decode. Before placement, ready, quarter and outp each
-get one sg13g2_buf_1, whose supplies are connected at once, and the buffers and the 133 nets that the
+get one sg13g2_buf_1, whose supplies are connected at once, and the buffers and the 139 nets that the
 three reach through gates, up to register pins and ports, are kept from the resizer. The tree builder is
 given no clock, so no clock tree is built. The other inputs get the stock port buffers and the
 outputs none. The core is 75 um
-square in a 125 um die at a placement density of 0.75. The routed block holds 271 cells in 3879 um2. The
+square in a 125 um die at a placement density of 0.75. The routed block holds 257 cells in 3678 um2. The
 constraints (``benches/flow/sar_control.sdc``) describe the loop at fast, where it runs shortest, from
 ``signoff sim signoff/midstep_sar.toml loop --corner fast``.
 
@@ -1075,21 +1075,21 @@ on no net in the final database.
      - Value
      - Row
    * - router, DRC and antenna violations, and supply pins on no net
-     - 0 (0 of 1440 supply pins)
+     - 0 (0 of 1514 supply pins)
      - flow_routed, at most 0
    * - worst setup slack at slow
-     - 0.0655 ns, outp to the data of code[0]
+     - 0.1164 ns, outp to the data of code[0]
      - flow_setup, at least 0
    * - worst hold slack at fast
-     - 0.1894 ns, finished to the data of code[0]
+     - 0.1896 ns, finished to the data of code[0]
      - flow_hold, at least 0
    * - extra or missing pulses, slow and fast, both modes
      - 0
      - flow_pulses, at most 0
 
-The figures were printed by ``signoff sim signoff/midstep_sar.toml flow``, where the flow took 1.8
+The figures were printed by ``signoff sim signoff/midstep_sar.toml flow``, where the flow took 1.7
 minutes. On its final database with the constraints and the slow Liberty, report_checks to all outputs
-gives 1.63 ns for the slowest (q3_n[4]) against the 2 ns budget.
+gives 1.53 ns for the slowest (low_n_p[6]) against the 2 ns budget.
 
 Energy of the control logic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1114,32 +1114,32 @@ parasitics of the flow run above.
      - 0.43 pJ
      - 0.43 pJ
    * - flip-flops (30)
-     - 3.94 pJ
-     - 3.94 pJ
+     - 3.90 pJ
+     - 3.90 pJ
    * - other buffers (placement buffers on hold and the clear)
-     - 0.45 pJ
-     - 0.45 pJ
+     - 0.50 pJ
+     - 0.50 pJ
    * - port buffers (outp and the other inputs)
-     - 0.28 pJ
-     - 0.28 pJ
+     - 0.26 pJ
+     - 0.26 pJ
    * - other register logic (group, capacitor and data gates, pointer decode, restore, clears)
-     - 3.92 pJ
-     - 3.83 pJ
+     - 3.27 pJ
+     - 3.21 pJ
    * - sequencers
-     - 1.72 pJ
-     - 1.15 pJ
+     - 2.22 pJ
+     - 1.05 pJ
    * - leakage
-     - 0.37 pJ
-     - 0.37 pJ
+     - 0.36 pJ
+     - 0.35 pJ
    * - total
-     - 11.69 pJ
-     - 11.03 pJ
+     - 11.53 pJ
+     - 10.29 pJ
 
-Synthesised, with no wires and the ports undriven, the same command without the netlist gives 9.18 pJ
-in four-step mode and 8.59 pJ in one-step mode. The flip-flops are the largest part. report_power counts
+Synthesised, with no wires and the ports undriven, the same command without the netlist gives 9.04 pJ
+in four-step mode and 8.00 pJ in one-step mode. The flip-flops are the largest part. report_power counts
 53 to 64 fJ for a clock cycle of sg13g2_dfrbpq_1 and about 12 fJ for each move of its data while its
 clock is low, and each select flag and pointer bit draws 120 to 150 fJ a conversion with its clear. The
-flip-flops, latches, sequencers and leakage take 6.46 pJ in four-step mode, and the other 5.23 pJ
+flip-flops, latches, sequencers and leakage take 6.92 pJ in four-step mode, and the other 4.62 pJ
 carries about 60 edges of ready, quarter and outp through a buffer and two levels of gates, and hold and
 the clear to their loads.
 

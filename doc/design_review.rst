@@ -250,8 +250,8 @@ It was put to one reviewer who had no part in it and was given only the specific
 design. The reviewer ran the earlier and the changed RTL side by side in Icarus under 34,250 disturbed
 runs at typical and fast loop timing in both modes, the routed netlist with OpenSTA's delays at slow and
 fast in 35,716 runs, static timing at three corners and the routed netlist's energy. In normal
-conversions both designs gave the same outputs at every instant. The restore schedule, the code latches
-and the sequencers' mode gating changed after the review. They were checked by the logic and flow
+conversions both designs gave the same outputs at every instant. The restore schedule and the code latches
+changed after the review. They were checked by the logic and flow
 benches and not reviewed.
 
 .. list-table::
@@ -271,7 +271,7 @@ benches and not reviewed.
      - minor
      - Supplies are connected as each buffer is inserted, before it is kept.
      - the flow bench, which counts the cells' supply pins on no net among the violations of
-       flow_routed (0 of 1440)
+       flow_routed (0 of 1514)
    * - 23
      - A rising ready on a capacitor already decided, between its falling ready and its falling quarter
        with the comparator in reset, that is still high as quarter falls and lasts until its own quarter
@@ -290,8 +290,10 @@ benches and not reviewed.
        checks); the earlier design, given the same restore, fails that expectation with ten decisions
 
 The reviewer also found that Verilator's lint with -Wall stops on two unused bits of the gated clocks
-(decide_clock[3:0] and step_clock[3:0]). Each capacitor's gated ready and quarter now come from a gate
-module of their own, and the cosim wrapper with the design passes ``verilator --lint-only -Wall
--Wno-DECLFILENAME``. report_power with the constraints' clocks loaded counts the clock nets at the
+(decide_clock[3:0] and step_clock[3:0]). The direct capacitors use their gated clocks only inside the
+pointer, so the two arrays are waived for that warning where they are declared, and the cosim wrapper
+with the design passes ``verilator --lint-only -Wall -Wno-DECLFILENAME``. Moving the gates into a module
+of their own cleared the warning as well but drew 11.89 against 11.53 pJ a conversion in four-step
+mode. report_power with the constraints' clocks loaded counts the clock nets at the
 162 ns period and gives about 42 pJ, so the energy is taken from the gate-level run's activity alone, as
 ``benches/logic_power.py`` does.

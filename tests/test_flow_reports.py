@@ -237,7 +237,7 @@ def test_repeated_or_unknown_counts_fail():
 
 
 def test_first_edge_delay():
-    assert first_edge_delay((CASES / "flow_pulses_four.log").read_text()) == 1.21
+    assert first_edge_delay((CASES / "flow_pulses_four.log").read_text()) == 1.11
     with pytest.raises(FlowError, match="not annotated"):
         first_edge_delay("first_edge_ns = -1.0000\n")
     with pytest.raises(FlowError, match="no single"):

@@ -11,4 +11,4 @@ no net.
 pre_place.tcl now runs global_connect as soon as each buffer is inserted, before it is marked
 dont_touch. The flow bench runs `benches/flow/supplies.tcl` on the final database and adds the supply
 pins on no net to the violations of flow_routed. `signoff sim signoff/midstep_sar.toml flow` then
-printed 0 unconnected supply pins of 1440, with no ODB-0383 in the flow's logs.
+printed 0 unconnected supply pins of 1514, with no ODB-0383 in the flow's logs.
