@@ -25,6 +25,8 @@ module loop_testbench;
   localparam int READY_DIP = 2;
   localparam int QUARTER_DIP = 3;
   localparam int READY_RUNT = 4;
+  localparam int LATE_DIP = 5;
+  localparam int LATE_STRAY = 6;
 
   localparam real VREF = 1.0;
   localparam real PERIOD = 8000.0;
@@ -35,6 +37,7 @@ module loop_testbench;
   localparam real SETTLE = 0.01;
   localparam real TOLERANCE = 0.02;
   localparam real DIP = 0.3;
+  localparam int RESTORE_CYCLES [5] = '{1, 2, 4, 5, 6};
 
   logic       rst_n, one_step, sample, hold, ready, quarter, outp;
   logic       run, restore, eoc;
@@ -44,8 +47,15 @@ module loop_testbench;
   logic       ref_d_p, ref_d_n;
   logic       clk, line_in;
 
+  // a stray ready pulse at the logic's ports only, with its copy on quarter D/2 later
+  logic       stray_ready, stray_quarter;
+  logic       ready_in, quarter_in;
+
+  assign ready_in = ready | stray_ready;
+  assign quarter_in = quarter | stray_quarter;
+
   sar_control dut (
-    .rst_n, .one_step, .sample, .hold, .ready, .quarter, .outp,
+    .rst_n, .one_step, .sample, .hold, .ready(ready_in), .quarter(quarter_in), .outp,
     .run, .restore, .eoc, .code,
     .ref_p, .q3_p, .half_p, .q1_n_p, .low_n_p, .ref_d_p,
     .ref_n, .q3_n, .half_n, .q1_n_n, .low_n_n, .ref_d_n
@@ -56,7 +66,7 @@ module loop_testbench;
 
   // check counts
   integer conversions, code_checks, sequence_checks, step_checks, state_checks;
-  integer restore_checks, control_checks, stray_checks, runt_checks;
+  integer restore_checks, control_checks, stray_checks, runt_checks, residual_checks;
 
   // analog state
   real    vin [SIDES];
@@ -69,11 +79,12 @@ module loop_testbench;
   integer expected_code;
   real    hold_rise_at, hold_fall_at;
   integer decisions;
-  logic   decided [DECISIONS + 1];
-  real    ready_rise [DECISIONS + 1];
-  real    ready_fall [DECISIONS + 1];
-  real    quarter_rise [DECISIONS + 1];
-  real    quarter_fall [DECISIONS + 1];
+  logic   decided [DECISIONS + 2];
+  real    ready_rise [DECISIONS + 2];
+  real    ready_fall [DECISIONS + 2];
+  real    quarter_rise [DECISIONS + 2];
+  real    quarter_fall [DECISIONS + 2];
+  real    pointer_move [DECISIONS + 2];
   integer trace_count [SIDES][PLATES];
   integer trace_state [SIDES][PLATES][TRACE];
   real    trace_time [SIDES][PLATES][TRACE];
@@ -89,7 +100,7 @@ module loop_testbench;
   // the disturbance of the conversion and the times it was applied at
   integer disturbance, disturbed_decision, conversion_number;
   logic   disturbance_level, injecting, disturbed;
-  real    runt_rise_at, runt_fall_at, runt_back_at, quarter_dip_at;
+  real    runt_rise_at, runt_fall_at, runt_back_at;
 
   function automatic string state_name(input integer value);
     case (value)
@@ -273,12 +284,12 @@ module loop_testbench;
   always @(posedge ready)
     if (window && !injecting) begin
       decisions = decisions + 1;
-      if (decisions <= DECISIONS)
+      if (decisions <= DECISIONS + 1)
         ready_rise[decisions] = $realtime;
     end
 
   always @(negedge ready)
-    if (window && !injecting && decisions <= DECISIONS)
+    if (window && !injecting && decisions <= DECISIONS + 1)
       ready_fall[decisions] = $realtime;
 
   always @(posedge quarter)
@@ -288,6 +299,12 @@ module loop_testbench;
   always @(negedge quarter)
     if (window && !injecting && decisions <= DECISIONS)
       quarter_fall[decisions] = $realtime;
+
+  // the pointer leaves a capacitor at the first falling quarter with ready low after its decision
+  always @(negedge quarter)
+    if (window && !injecting && decisions >= 1 && decisions <= DECISIONS && !ready &&
+        ready_fall[decisions] >= 0.0 && pointer_move[decisions] < 0.0)
+      pointer_move[decisions] = $realtime;
 
   always @(posedge hold)
     if (window)
@@ -332,7 +349,7 @@ module loop_testbench;
     end
 
   always @(posedge eoc)
-    if (window) begin
+    if (window && disturbance != LATE_STRAY) begin
       code_checks = code_checks + 1;
       if (code !== expected_code[9:0])
         fail($sformatf("code %0d at eoc, expected %0d (inputs %0.6f, %0.6f)", code, expected_code,
@@ -366,18 +383,44 @@ module loop_testbench;
     integer expected_state [TRACE];
     real    expected_time [TRACE];
     integer count, decision, final_state, final_index;
-    logic   selected, stepped, match, runt, runt_last;
+    logic   selected, stepped, match, runt, runt_last, dip;
     real    last_rise;
     real    times [TRACE];
     logic   levels [TRACE];
 
     conversions = conversions + 1;
     control_checks = control_checks + 1;
-    runt = disturbance == READY_DIP || disturbance == QUARTER_DIP || disturbance == READY_RUNT;
+    dip = disturbance == READY_DIP || disturbance == LATE_DIP;
+    runt = dip || disturbance == QUARTER_DIP || disturbance == READY_RUNT;
     runt_last = disturbance == READY_RUNT && disturbed_decision == DECISIONS;
     if (disturbance != CLEAN && !disturbed)
       fail($sformatf("disturbance %0d at decision %0d was never applied", disturbance,
                      disturbed_decision));
+
+    // Residual hazard: a stray ready that starts as quarter falls after a decision and lasts
+    // until its own quarter copy falls with the next decision's ready high keeps the pointer on
+    // the decided capacitor twice. The next decision takes that capacitor again, so the
+    // conversion needs one more decision and ends a bit cycle late, with a wrong code.
+    if (disturbance == LATE_STRAY) begin
+      residual_checks = residual_checks + 3;
+      if (decisions != DECISIONS + 1) begin
+        fail($sformatf("%0d decisions after a stray ready as quarter fell, expected %0d",
+                       decisions, DECISIONS + 1));
+        return;
+      end
+      times[0] = hold_rise_at;
+      levels[0] = 1'b1;
+      times[1] = ready_rise[DECISIONS + 1];
+      levels[1] = 1'b0;
+      expect_edges("run", run_count, run_time, run_level, 2, times, levels);
+      times[0] = ready_fall[DECISIONS + 1];
+      levels[0] = 1'b1;
+      times[1] = hold_fall_at - HOLD_FALL;
+      levels[1] = 1'b0;
+      expect_edges("eoc", eoc_count, eoc_time, eoc_level, 2, times, levels);
+      return;
+    end
+
     if (decisions != DECISIONS) begin
       fail($sformatf("%0d decisions in the conversion, expected %0d", decisions, DECISIONS));
       return;
@@ -451,33 +494,20 @@ module loop_testbench;
         end
       end
 
-    // restore follows ready in the first six bit cycles of four-step mode, runts included, and
-    // falls early where a falling quarter moves the pointer past capacitor 3 while ready is high
+    // restore rises with hold and moves with the pointer at the ends of bit cycles 1, 2, 4, 5
+    // and 6 in four-step mode. A falling quarter while ready is high leaves the pointer in place,
+    // so runts and dips do not move restore, and a late ready dip moves it early with the pointer.
     count = 0;
-    if (!one_step)
-      for (int cycle = 1; cycle <= 6; cycle++) begin
-        if (runt && cycle == disturbed_decision && disturbance == READY_RUNT) begin
-          times[count] = runt_rise_at;
-          levels[count] = 1'b1;
-          times[count + 1] = runt_fall_at;
-          levels[count + 1] = 1'b0;
-          count += 2;
-        end
-        times[count] = ready_rise[cycle];
-        levels[count] = 1'b1;
-        count++;
-        if (runt && cycle == disturbed_decision && disturbance == READY_DIP) begin
-          times[count] = runt_fall_at;
-          levels[count] = 1'b0;
-          times[count + 1] = runt_back_at;
-          levels[count + 1] = 1'b1;
-          count += 2;
-        end
-        times[count] = runt && cycle == disturbed_decision && cycle == 6 ? quarter_dip_at
-                                                                         : ready_fall[cycle];
-        levels[count] = 1'b0;
+    if (!one_step) begin
+      times[0] = hold_rise_at;
+      levels[0] = 1'b1;
+      count = 1;
+      foreach (RESTORE_CYCLES[index]) begin
+        times[count] = pointer_move[RESTORE_CYCLES[index]];
+        levels[count] = RESTORE_CYCLES[index] == 2 || RESTORE_CYCLES[index] == 5;
         count++;
       end
+    end
     restore_checks = restore_checks + count + 1;
     if (runt)
       runt_checks = runt_checks + 1;
@@ -490,7 +520,7 @@ module loop_testbench;
     times[1] = last_rise;
     levels[1] = 1'b0;
     expect_edges("run", run_count, run_time, run_level, 2, times, levels);
-    times[0] = runt_last || (disturbance == READY_DIP && disturbed_decision == DECISIONS) ?
+    times[0] = runt_last || (dip && disturbed_decision == DECISIONS) ?
                runt_fall_at : ready_fall[DECISIONS];
     levels[0] = 1'b1;
     times[1] = hold_fall_at - HOLD_FALL;
@@ -512,9 +542,10 @@ module loop_testbench;
 
   // A stray ready pulse comes D/2 after ready falls at the tenth decision, with outp at the given
   // level, and neither the code nor eoc may move. The runts are applied at the given decision:
-  // ready dips for 0.3 ns a fifth of the decision time after it rises, quarter dips for 0.3 ns
-  // D/4 after it rises, or ready pulses for a fifth of the decision time while the comparator
-  // decides. Every edge of a runt on ready goes round the delay line.
+  // ready dips for 0.3 ns a fifth of the decision time after it rises or D/4 after quarter rises,
+  // quarter dips for 0.3 ns D/4 after it rises, or ready pulses for a fifth of the decision time
+  // while the comparator decides. Every edge of a runt on ready goes round the delay line, so
+  // the late dip reaches quarter after ready falls.
   task automatic disturb(input integer number);
     case (disturbance)
       STRAY: begin
@@ -540,9 +571,13 @@ module loop_testbench;
         if (eoc !== 1'b1)
           fail($sformatf("eoc fell at a stray ready pulse at outp %b", disturbance_level));
       end
-      READY_DIP: begin
+      READY_DIP, LATE_DIP: begin
         wait (decisions == disturbed_decision);
-        #(decision_ns / 5.0);
+        if (disturbance == LATE_DIP) begin
+          @(posedge quarter);
+          #(delay_ns / 4.0);
+        end else
+          #(decision_ns / 5.0);
         if (number != conversion_number)
           return;
         injecting = 1'b1;
@@ -550,7 +585,6 @@ module loop_testbench;
         ready = 1'b0;
         #(DIP) runt_back_at = $realtime;
         ready = 1'b1;
-        quarter_dip_at = runt_fall_at + delay_ns / 2.0;
         #(SETTLE) injecting = 1'b0;
         disturbed = 1'b1;
       end
@@ -561,10 +595,21 @@ module loop_testbench;
         if (number != conversion_number)
           return;
         injecting = 1'b1;
-        quarter_dip_at = $realtime;
         quarter = 1'b0;
         #(DIP) quarter = 1'b1;
         #(SETTLE) injecting = 1'b0;
+        disturbed = 1'b1;
+      end
+      LATE_STRAY: begin
+        wait (decisions == disturbed_decision - 1);
+        @(negedge ready);
+        #(delay_ns / 2.0 - 1.0);
+        if (number != conversion_number)
+          return;
+        stray_ready = 1'b1;
+        #(2.0 * decision_ns + 1.0) stray_ready = 1'b0;
+        #(delay_ns / 2.0 - 2.0 * decision_ns - 1.0) stray_quarter = 1'b1;
+        #(2.0 * decision_ns + 1.0) stray_quarter = 1'b0;
         disturbed = 1'b1;
       end
       READY_RUNT: begin
@@ -580,7 +625,6 @@ module loop_testbench;
         #(decision_ns / 5.0) runt_fall_at = $realtime;
         ready = 1'b0;
         outp = 1'b0;
-        quarter_dip_at = runt_fall_at + delay_ns / 2.0;
         #(SETTLE) injecting = 1'b0;
         disturbed = 1'b1;
       end
@@ -601,12 +645,13 @@ module loop_testbench;
     decisions = 0;
     hold_rise_at = -1.0;
     hold_fall_at = -1.0;
-    for (int index = 0; index <= DECISIONS; index++) begin
+    for (int index = 0; index <= DECISIONS + 1; index++) begin
       decided[index] = 1'b0;
       ready_rise[index] = -1.0;
       ready_fall[index] = -1.0;
       quarter_rise[index] = -1.0;
       quarter_fall[index] = -1.0;
+      pointer_move[index] = -1.0;
     end
     for (int side = 0; side < SIDES; side++)
       for (int plate = 0; plate < PLATES; plate++)
@@ -702,6 +747,8 @@ module loop_testbench;
   localparam int STRAY_CODES [8] = '{0, 1023, 1, 1022, 511, 512, 341, 682};
   localparam int RUNT_CODES [3] = '{716, 341, 682};
   localparam int RUNT_DECISIONS [6] = '{1, 4, 6, 7, 9, 10};
+  localparam int RESIDUAL_CODES [4] = '{960, 716, 307, 64};
+  localparam int RESIDUAL_DECISION = 5;
 
   task automatic make_inputs(input integer random_inputs);
     real difference, common;
@@ -752,11 +799,16 @@ module loop_testbench;
     foreach (RUNT_CODES[index])
       foreach (RUNT_DECISIONS[decision]) begin
         add_case(centre(RUNT_CODES[index]), 0.5 * VREF, READY_DIP, RUNT_DECISIONS[decision], 1'b0);
+        add_case(centre(RUNT_CODES[index]), 0.5 * VREF, LATE_DIP, RUNT_DECISIONS[decision], 1'b0);
         add_case(centre(RUNT_CODES[index]), 0.5 * VREF, QUARTER_DIP, RUNT_DECISIONS[decision], 1'b0);
         for (int level = 0; level < 2; level++)
           add_case(centre(RUNT_CODES[index]), 0.5 * VREF, READY_RUNT, RUNT_DECISIONS[decision],
                    level[0]);
       end
+
+    // the residual hazard of a stray ready as quarter falls, before the fifth decision
+    foreach (RESIDUAL_CODES[index])
+      add_case(centre(RESIDUAL_CODES[index]), 0.5 * VREF, LATE_STRAY, RESIDUAL_DECISION, 1'b0);
   endtask
 
   task automatic run_mode(input logic mode);
@@ -792,6 +844,9 @@ module loop_testbench;
     control_checks = 0;
     stray_checks = 0;
     runt_checks = 0;
+    residual_checks = 0;
+    stray_ready = 1'b0;
+    stray_quarter = 1'b0;
     conversion_number = 0;
     injecting = 1'b0;
     disturbance = CLEAN;
@@ -824,6 +879,7 @@ module loop_testbench;
       $display("control_checks = %0d", control_checks);
       $display("stray_checks = %0d", stray_checks);
       $display("runt_checks = %0d", runt_checks);
+      $display("residual_checks = %0d", residual_checks);
       $display("failures = %0d", failures);
     end
     $finish;
