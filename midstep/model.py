@@ -41,8 +41,29 @@ def weight_sigma(weight, sigma_unit):
 
 
 def dnl_sigma_estimate(bits, sigma_unit):
-    """Sigma of the worst (mid-scale) DNL of a binary-weighted DAC, in LSB."""
-    return math.sqrt(2 ** bits) * sigma_unit
+    """Sigma of the worst (mid-scale) DNL of the two monotonic arrays, in LSB.
+
+    Each side holds M = 2^(bits-1) units, and a side's top plate falls by the ratio of its switched
+    capacitors to its own total. Code M - 1 lies between the transition of the first decision, with
+    nothing switched, and that of the last decision after p has dropped its largest capacitor and n
+    every capacitor below its largest. Its width is
+
+        vref (C_msb,p / C_p - C_rest,n / C_n),  one LSB being vref / M,
+
+    with C_rest,n the n side's capacitors b128..b1 (the dummy stays on vref). A ratio A / (A + B) of
+    independent unit sums has the first-order variance (var_A B^2 + var_B A^2) / (A + B)^4, where
+    var_A is A's unit count times sigma_unit^2. For side p, A = B = M/2 units, which gives
+    sigma_unit^2 / (4 M), or M sigma_unit^2 / 4 in LSB^2. Side n has A = M/2 - 1 and B = M/2 + 1
+    units, the same to first order, and the sides draw independently, so
+
+        sigma_DNL = sqrt(M / 2) sigma_unit = sqrt(2^(bits-2)) sigma_unit.
+
+    A conventional array of 2^bits units compares its MSB with all the others in one ratio and
+    gives sqrt(2^bits) sigma_unit, twice this. The transitions of the second decision (codes M/2 - 1
+    and 3M/2 - 1) give sqrt(3M/8) sigma_unit, and later ones less. The top-plate parasitic scales
+    every transition alike and drops out of the DNL.
+    """
+    return math.sqrt(2 ** (bits - 2)) * sigma_unit
 
 
 def draw_side(rng, sigma_unit, unit=1.0):

@@ -69,7 +69,8 @@ def test_unit_of_the_array():
         model.unit_sigma(0)
 
 
-def test_binary_weighted_dnl_lands_near_the_estimate():
+def test_conventional_array_dnl():
+    # one array of 1024 units, its MSB against the rest: sqrt(2^N) sigma_u
     sigma = 0.002
     rng = np.random.default_rng(7)
     widths = []
@@ -77,21 +78,37 @@ def test_binary_weighted_dnl_lands_near_the_estimate():
         weights = np.array([512, 256, 128, 64, 32, 16, 8, 4, 2, 1, 1], dtype=float)
         caps = weights + np.sqrt(weights) * sigma * rng.standard_normal(weights.size)
         widths.append(caps[0] - caps[1:].sum())
+    assert np.std(widths) == pytest.approx(math.sqrt(2 ** 10) * sigma, rel=0.06)
+
+
+def test_dnl_estimate_against_the_draws():
+    sigma = 0.002
+    widths = []
+    for draw in range(800):
+        rng = np.random.default_rng(draw)
+        sides = {side: model.draw_side(rng, sigma) for side in "pn"}
+        dnl = linearity(model.transition_levels(sides, 1.0))[0]
+        # codes 511 and 512, then 255 and 767
+        widths.append(dnl[[510, 511, 254, 766]])
+    spread = np.std(widths, axis=0)
     estimate = model.dnl_sigma_estimate(10, sigma)
-    assert np.std(widths) == pytest.approx(estimate, rel=0.06)
+    assert estimate == pytest.approx(16 * sigma)
+    assert spread[:2] == pytest.approx([estimate] * 2, rel=0.06)
+    assert spread[2:] == pytest.approx([math.sqrt(3 * 512 / 8) * sigma] * 2, rel=0.06)
+    for figure in spread[:2]:
+        assert abs(figure / (math.sqrt(2 ** 10) * sigma) - 1) > 0.3
 
 
-def test_monotonic_dnl_from_the_model():
-    # each side's levels are ratios to its own total, which halves the weight of its largest capacitor
+def test_dnl_of_the_worst_code_from_the_model():
     sigma = 0.002
     worst = []
     for draw in range(300):
         rng = np.random.default_rng(draw)
         sides = {side: model.draw_side(rng, sigma) for side in "pn"}
         worst.append(linearity(model.transition_levels(sides, 1.0))[0])
-    figure = np.std(worst, axis=0).max()
-    assert figure == pytest.approx(math.sqrt(2 ** 8) * sigma, rel=0.12)
-    assert figure < model.dnl_sigma_estimate(10, sigma)
+    spread = np.std(worst, axis=0)
+    assert spread.max() == pytest.approx(model.dnl_sigma_estimate(10, sigma), rel=0.12)
+    assert np.argmax(spread) in (510, 511)
 
 
 def test_transition_levels_ideal_and_signs():
