@@ -333,41 +333,91 @@ def transition_levels(sides, vref, top_parasitic=0.0):
 
 # energy of the charge network as built
 
-def device_capacitances(charges, vdd, short, long, junctions):
+def device_capacitances(charges, vdd, short, long, junctions, width=10.0):
     """Gate and junction capacitances of one MOS type from the charge that full swings draw.
 
-    charges holds gate_short and gate_long (10 um wide at lengths short and long, in um) and one
+    charges holds gate_short and gate_long (width um wide at lengths short and long, in um) and one
     drain charge a junction of junctions (label: (area in um2, perimeter in um)), labels '1', '2'
     and '3', where '1' and '2' share a perimeter and '2' and '3' an area. Returns F/um2 and F/um.
     """
     short_c = charges["gate_short"] / vdd
     long_c = charges["gate_long"] / vdd
-    gate_area = (long_c - short_c) / (10 * (long - short))
-    gate_edge = short_c / 10 - short * gate_area
+    gate_area = (long_c - short_c) / (width * (long - short))
+    gate_edge = short_c / width - short * gate_area
     drain = {label: charges[f"junction_{label}"] / vdd for label in ("1", "2", "3")}
     junction_area = (drain["1"] - drain["2"]) / (junctions["1"][0] - junctions["2"][0])
     junction_perimeter = (drain["3"] - drain["2"]) / (junctions["3"][1] - junctions["2"][1])
     entry = dict(gate_area=gate_area, gate_edge=gate_edge, junction_area=junction_area,
                  junction_perimeter=junction_perimeter)
-    if min(entry.values()) < 0 or not all(math.isfinite(value) for value in entry.values()):
+    # the edge term of an extracted device (pre_layout=0) can fall below zero, because the kit
+    # shortens its charge length and leaves its overlap to the wiring; its gate stays positive
+    positive = (gate_area, short_c, junction_area, junction_perimeter)
+    if min(positive) <= 0 or not all(math.isfinite(value) for value in entry.values()):
         raise MeasureError(f"the device charges give no capacitance: {entry}")
     return entry
 
 
+def channel_charges(charges, vdd, vref, width, lengths, levels, pmos):
+    """Overlap, oxide and channel charges of one MOS type from the gate charges of the device run.
+
+    charges holds short_k and long_k, the charge that the gate of a device width um wide at the two
+    lengths (um) draws as it swings from off to on with its drain and source held at channel level
+    k (0 on the type's rail, k >= 1 at levels[k-1] * vref), and half, the long device's rail swing
+    to vdd/2. At each level a device of length L draws W (L area_k + edge_k) when it turns on.
+    overlap is edge_k at the level where the channel never conducts (vref for nmos, the lowest
+    level for pmos): the gate's overlap and fringe to its drain and source, in F/um. The rest is
+    the conducting channel's charge. Returns overlap, oxide (F/um2, from the long device's channel
+    between vdd/2 and vdd), on (the gate's on level), swing (vdd) and channel, a list of (level in V, area_k in C/um2,
+    edge_k in C/um) whose charges are negative for pmos, the rail first.
+    """
+    short, long = lengths
+    sign = -1.0 if pmos else 1.0
+    table = []
+    for index, level in enumerate([vdd if pmos else 0.0] + [level * vref for level in levels]):
+        area = (charges[f"long_{index}"] - charges[f"short_{index}"]) / (width * (long - short))
+        edge = charges[f"short_{index}"] / width - short * area
+        table.append((level, sign * area, sign * edge))
+    blocked = min(table, key=lambda row: row[0]) if pmos else max(table, key=lambda row: row[0])
+    overlap = max(0.0, sign * blocked[2]) / vdd
+    oxide = (charges["long_0"] - charges["half"] - overlap * width * vdd / 2) / (vdd / 2) / (width * long)
+    values = [overlap, oxide] + [value for row in table for value in row[1:]]
+    if not all(math.isfinite(value) for value in values) or oxide <= 0:
+        raise MeasureError(f"the device charges give no oxide capacitance: {oxide}")
+    return {"overlap": overlap, "oxide": oxide, "on": 0.0 if pmos else vdd, "swing": vdd,
+            "channel": table}
+
+
 class Devices:
-    """Capacitances of the kit's MOS devices at one corner, from the device block run.
+    """Capacitances and channel charges of the kit's MOS devices at one corner, from the device runs.
 
     Each type maps to gate_area (F/um2), gate_edge (F/um of width), junction_area (F/um2) and
-    junction_perimeter (F/um).
+    junction_perimeter (F/um), and to oxide, on and channel from channel_charges. extracted holds
+    the same for devices with pre_layout=0, whose overlap and fringe the extracted wiring carries;
+    they are found as TYPE/extracted.
     """
 
-    def __init__(self, table):
-        for kind in ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"):
-            if kind not in table:
-                raise MeasureError(f"no capacitances for {kind}")
-        self.table = table
+    TYPES = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+    def __init__(self, table, extracted=None):
+        self.table = {}
+        for suffix, entries in (("", table), ("/extracted", extracted)):
+            if entries is None:
+                continue
+            for kind in self.TYPES:
+                if kind not in entries:
+                    raise MeasureError(f"no capacitances for {kind}{suffix}")
+                self.table[kind + suffix] = entries[kind]
+
+    def kind(self, model, values, parameters):
+        """Table key of a device line: its model, and whether it was drawn with pre_layout=0."""
+        drawn = "pre_layout" in values and evaluate(values["pre_layout"], parameters) == 0
+        key = f"{model}/extracted" if drawn else model
+        if key not in self.table:
+            raise MeasureError(f"no capacitances for {key}")
+        return key
 
     def gate(self, kind, width, length):
+        """Gate capacitance of a device whose channel sits on its rail, in F."""
         entry = self.table[kind]
         return width * 1e6 * (length * 1e6 * entry["gate_area"] + entry["gate_edge"])
 
@@ -375,12 +425,100 @@ class Devices:
         entry = self.table[kind]
         return area * 1e12 * entry["junction_area"] + perimeter * 1e6 * entry["junction_perimeter"]
 
+    def edge(self, kind, width):
+        """Overlap and fringe capacitance of a gate to its drain and source together, in F."""
+        return width * 1e6 * self.table[kind]["overlap"]
+
+    def channel(self, kind, width, length):
+        """Capacitance between a conducting channel and its gate, in F."""
+        return width * 1e6 * length * 1e6 * self.table[kind]["oxide"]
+
+    def offset(self, kind, width, length, level):
+        """Gate-channel voltage at which a conducting channel of this device holds no charge, in V.
+
+        The gate charge of a conducting channel is C_ox W L (v_gate - v_channel - offset), which
+        at the type's on level and the channel's level is the device run's charge less the overlap.
+        """
+        entry = self.table[kind]
+        rows = sorted(entry["channel"])
+        levels = [row[0] for row in rows]
+        area = np.interp(level, levels, [row[1] for row in rows])
+        edge = np.interp(level, levels, [row[2] for row in rows])
+        sign = 1.0 if entry["on"] > 0 else -1.0
+        charge = width * 1e6 * (length * 1e6 * area + edge - sign * entry["overlap"] * entry["swing"])
+        return entry["on"] - level - charge / self.channel(kind, width, length)
+
+
+class ChannelNetwork(Network):
+    """A charge network whose MOS channels hold charge only while they conduct.
+
+    A conducting channel is a capacitor between its gate and its channel whose gate charge is
+    farad (v_gate - v_channel - offset). A channel that turns on draws that charge from the groups
+    of its gate and its channel, and one that turns off hands it back to them.
+    """
+
+    def __init__(self):
+        super().__init__()
+        self.channels = []
+
+    def with_channels(self, channels):
+        """Capacitance matrix and offset charges with the given conducting channels."""
+        matrix = self.matrix().copy()
+        offset = np.zeros(len(self.index))
+        for gate, channel, farad, shift in channels:
+            first, second = self.index[gate], self.index[channel]
+            matrix[first, first] += farad
+            matrix[second, second] += farad
+            matrix[first, second] -= farad
+            matrix[second, first] -= farad
+            offset[first] += farad * shift
+            offset[second] -= farad * shift
+        return matrix, offset
+
+    def settle(self, links, channels=()):
+        """Close links with the given channels conducting, settle completely and book each source."""
+        old_matrix, old_offset = self.with_channels(self.channels)
+        old_charge = old_matrix @ self.voltage - old_offset
+        matrix, offset = self.with_channels(channels)
+        label = self.groups(links)
+
+        fixed = {}
+        for name, volts in self.sources.items():
+            group = label[self.index[name]]
+            if group in fixed and fixed[group][1] != volts:
+                raise MeasureError(f"links join sources {fixed[group][0]} and {name}")
+            fixed[group] = (name, volts)
+
+        voltage = self.voltage.copy()
+        for group, (name, volts) in fixed.items():
+            voltage[label == group] = volts
+        free = [group for group in np.unique(label) if group not in fixed]
+        if free:
+            incidence = np.zeros((len(label), len(free)))
+            for column, group in enumerate(free):
+                incidence[label == group, column] = 1.0
+            known = voltage * (~np.isin(label, free))
+            system = incidence.T @ matrix @ incidence
+            target = incidence.T @ (old_charge + offset - matrix @ known)
+            if np.any(np.abs(np.diag(system)) == 0):
+                raise MeasureError("a floating group of nodes holds no capacitance")
+            voltage = known + incidence @ np.linalg.solve(system, target)
+
+        new_charge = matrix @ voltage - offset
+        for group, (name, volts) in fixed.items():
+            members = label == group
+            delivered = float(np.sum(new_charge[members] - old_charge[members]))
+            self.charge[name] += delivered
+            self.energy[name] += volts * delivered
+        self.voltage = voltage
+        self.channels = list(channels)
+
 
 class Circuit:
     """The arrays, bottom switches, top-plate loads and step generator as one charge network."""
 
     def __init__(self, netlists, devices, vref, vdd, ideal_taps, cap_area):
-        self.network = Network()
+        self.network = ChannelNetwork()
         self.devices = devices
         self.cap_area = cap_area
         self.vref = vref
@@ -447,18 +585,19 @@ class Circuit:
 
     def mos(self, model, nodes, values, parameters):
         drain, gate, source, bulk = nodes
+        model = self.devices.kind(model, values, parameters)
         width = evaluate(values["w"], parameters)
         length = evaluate(values["l"], parameters)
-        gate_cap = self.devices.gate(model, width, length)
+        edge = self.devices.edge(model, width)
         network = self.network
-        network.capacitor(gate, drain, gate_cap / 2)
-        network.capacitor(gate, source, gate_cap / 2)
+        network.capacitor(gate, drain, edge / 2)
+        network.capacitor(gate, source, edge / 2)
         for terminal, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
             if area in values:
                 farad = self.devices.junction(model, evaluate(values[area], parameters),
                                               evaluate(values[perimeter], parameters))
                 network.capacitor(terminal, bulk, farad)
-        self.switches.append((drain, source, gate, "pmos" in model))
+        self.switches.append((drain, source, gate, "pmos" in model, model, width, length))
 
     def top_loads(self, cell, inputs):
         """Gate and junction loads of a cell's devices on the top plates, to vss."""
@@ -471,6 +610,7 @@ class Circuit:
                 continue
             if not model.startswith("sg13_"):
                 continue
+            model = self.devices.kind(model, values, parameters)
             width = evaluate(values["w"], parameters)
             length = evaluate(values["l"], parameters)
             for index, name in enumerate(nodes):
@@ -532,17 +672,36 @@ class Circuit:
     def settle(self, ways, phase, sampling):
         level = self.levels(ways, phase, sampling)
         links = []
-        for drain, source, gate, pmos in self.switches:
+        conducting = []
+        for switch in self.switches:
+            drain, source, gate, pmos = switch[:4]
             if gate not in level:
                 raise MeasureError(f"no logic level for gate node {gate}")
             if level[gate] != pmos:
                 links.append((drain, source))
+                conducting.append(switch)
         for node, value in level.items():
             if node in self.network.index and node not in ("vddd", "vss") and not self.driven(node):
                 links.append((node, "logic_high" if value else "logic_low"))
         if sampling:
             links += [("ptop", "vss"), ("ntop", "vss")]
-        self.network.settle(links)
+        self.network.settle(links, self.channels(links, conducting))
+
+    def channels(self, links, conducting):
+        """Gate, channel, capacitance and offset of each conducting channel after links close.
+
+        A channel's level is that of the source its group is held to, else its drain's voltage
+        before the event.
+        """
+        network = self.network
+        label = network.groups(links)
+        held = {label[network.index[name]]: volts for name, volts in network.sources.items()}
+        result = []
+        for drain, _, gate, _, model, width, length in conducting:
+            level = held.get(label[network.index[drain]], network.v(drain))
+            result.append((gate, drain, self.devices.channel(model, width, length),
+                           self.devices.offset(model, width, length, level)))
+        return result
 
     def driven(self, node):
         """Nodes whose level comes from the circuit's own drivers rather than from the logic."""
@@ -636,6 +795,7 @@ def power_up(circuit):
     """Every node at 0 V, then the supplies on with the generator in phase b and the arrays sampling."""
     network = circuit.network
     network.voltage[:] = 0.0
+    network.channels = []
     names = switch_names()
     ways = {side: {name: "in" for name in names} for side in "pn"}
     circuit.settle(ways, "b", True)

@@ -86,6 +86,24 @@ def read_subckt(text, name):
     raise MeasureError(f"no subcircuit {name}" if body is None else f"subcircuit {name} has no .ends")
 
 
+def deck_parameters(text):
+    """Parameters of a deck's own .param lines outside its subcircuits, numbers as floats."""
+    found = {}
+    inside = False
+    for raw in text.splitlines():
+        words = raw.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = True
+        elif keyword == ".ends":
+            inside = False
+        elif keyword == ".param" and not inside:
+            found.update(_assignments(raw.split(None, 1)[1] if len(words) > 1 else ""))
+    return found
+
+
 def _assignments(text):
     """name=value pairs of a SPICE line, braces kept whole, numbers as floats."""
     found = {}
@@ -184,11 +202,12 @@ def staircase_source(name, sign, vref, codes, first_sample, period, supply_ramp)
     return f"{name} {name[1:]}_s 0 pwl(" + " ".join(points) + ")"
 
 
-def staircase_deck(title, header, netlist, top, vref, one_step, codes, timing, step, waves, data):
+def staircase_deck(title, header, netlist, top, vref, one_step, codes, timing, step, waves, data,
+                   options=None):
     """Deck of the whole ADC in its bench frame converting codes, one a sample period.
 
     timing is (first sample, sample period, supply ramp) in seconds. The run writes waves to
-    data with wrdata.
+    data with wrdata. options, where given, is an .option line of the deck's own.
     """
     first_sample, period, supply_ramp = timing
     stop = first_sample + len(codes) * period + 10e-9
@@ -203,6 +222,7 @@ def staircase_deck(title, header, netlist, top, vref, one_step, codes, timing, s
         staircase_source("vinp", 1, vref, codes, first_sample, period, supply_ramp),
         staircase_source("vinn", -1, vref, codes, first_sample, period, supply_ramp),
         f".tran {step} {stop:.4e}",
+        *([f".option {options}"] if options else []),
         ".control",
         "set num_threads=1",
         "save " + " ".join(waves),

@@ -7,7 +7,7 @@ from midstep import model
 from midstep.charge import Network, conventional_energy, monotonic_energy
 from midstep.measure import MeasureError, ideal_code
 from midstep.spectrum import histogram_linearity, linearity, power_spectrum, sndr_db, spectrum_dbfs
-from midstep.spice_text import (cap_area_density, evaluate, mismatch_header, read_figures,
+from midstep.spice_text import (cap_area_density, deck_parameters, evaluate, mismatch_header, read_figures,
                                 read_subckt)
 
 KIT = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
@@ -259,13 +259,104 @@ def test_device_capacitances():
     charges = {"gate_short": gate(0.13), "gate_long": gate(2.0)}
     charges.update({f"junction_{label}": drain(label) for label in junctions})
     entry = model.device_capacitances(charges, 1.2, 0.13, 2.0, junctions)
-    assert entry["gate_area"] == pytest.approx(area)
-    assert entry["gate_edge"] == pytest.approx(edge)
-    assert entry["junction_area"] == pytest.approx(junction)
-    assert entry["junction_perimeter"] == pytest.approx(perimeter)
+    assert entry["gate_area"] == pytest.approx(area, rel=1e-9, abs=0)
+    assert entry["gate_edge"] == pytest.approx(edge, rel=1e-9, abs=0)
+    assert entry["junction_area"] == pytest.approx(junction, rel=1e-9, abs=0)
+    assert entry["junction_perimeter"] == pytest.approx(perimeter, rel=1e-9, abs=0)
     charges["gate_long"] = charges["gate_short"] / 2
     with pytest.raises(MeasureError):
         model.device_capacitances(charges, 1.2, 0.13, 2.0, junctions)
+
+
+def synthetic_channels(pmos, vdd=1.2, vref=1.0, overlap=1.0e-15, oxide=12e-15):
+    """Gate charges of a type whose channel holds oxide * (on swing - level - 0.4 V) per um2."""
+    levels = [0.25, 0.5, 0.75, 1.0]
+    rail = vdd if pmos else 0.0
+
+    def area(level):
+        drive = level if pmos else vdd - level
+        return oxide * max(drive - 0.4, 0.0)
+
+    charges = {}
+    for index, level in enumerate([rail] + [fraction * vref for fraction in levels]):
+        for name, length in (("short", 0.13), ("long", 2.0)):
+            charges[f"{name}_{index}"] = 10 * (length * area(level) + overlap * vdd)
+    charges["half"] = 10 * 2.0 * oxide * max(vdd / 2 - 0.4, 0.0) + 10 * overlap * vdd / 2
+    return charges, levels
+
+
+def test_channel_charges_known_answer():
+    for pmos in (False, True):
+        charges, levels = synthetic_channels(pmos)
+        entry = model.channel_charges(charges, 1.2, 1.0, 10.0, (0.13, 2.0), levels, pmos)
+        assert entry["overlap"] == pytest.approx(1.0e-15, rel=1e-9, abs=0)
+        assert entry["oxide"] == pytest.approx(12e-15, rel=1e-9, abs=0)
+        assert entry["on"] == (0.0 if pmos else 1.2)
+        rows = dict((level, area) for level, area, _ in entry["channel"])
+        sign = -1 if pmos else 1
+        assert rows[0.5] == pytest.approx(sign * 12e-15 * (0.7 - 0.4 if not pmos else 0.5 - 0.4), rel=1e-9, abs=0)
+    charges, levels = synthetic_channels(False)
+    charges["short_2"] = float("nan")
+    with pytest.raises(MeasureError):
+        model.channel_charges(charges, 1.2, 1.0, 10.0, (0.13, 2.0), levels, False)
+
+
+def synthetic_devices():
+    table = {}
+    for kind in model.Devices.TYPES:
+        pmos = "pmos" in kind
+        charges, levels = synthetic_channels(pmos)
+        entry = {"gate_area": 10e-15, "gate_edge": 0.4e-15, "junction_area": 0.0, "junction_perimeter": 0.0}
+        entry.update(model.channel_charges(charges, 1.2, 1.0, 10.0, (0.13, 2.0), levels, pmos))
+        table[kind] = entry
+    return model.Devices(table)
+
+
+def test_channel_offset_gives_the_measured_charge():
+    devices = synthetic_devices()
+    for kind, level, sign in (("sg13_lv_nmos", 0.25, 1), ("sg13_lv_pmos", 0.75, -1)):
+        farad = devices.channel(kind, 4e-6, 0.13e-6)
+        offset = devices.offset(kind, 4e-6, 0.13e-6, level)
+        on = devices.table[kind]["on"]
+        expected = sign * 4 * 0.13 * 12e-15 * (0.55 if sign > 0 else 0.35)
+        assert farad * (on - level - offset) == pytest.approx(expected, rel=1e-6, abs=0)
+    with pytest.raises(MeasureError):
+        model.Devices({"sg13_lv_nmos": {}})
+
+
+def channel_network(offset):
+    network = model.ChannelNetwork()
+    for name, volts in (("vss", 0.0), ("vddd", 1.2), ("tap", 0.5)):
+        network.source(name, volts)
+    network.capacitor("plate", "vss", 1e-12)
+    network.capacitor("gate", "vss", 1e-18)
+    return network
+
+
+def test_channel_network_books_the_gate_charge_to_its_driver():
+    network = channel_network(0.3)
+    farad = 10e-15
+    channel = [("gate", "plate", farad, 0.3)]
+    network.settle([("gate", "vss"), ("plate", "tap")])
+    network.reset_books()
+    network.settle([("gate", "vddd"), ("plate", "tap")], channel)
+    # 10 fF (1.2 - 0.5 - 0.3) from vddd, the channel's electrons from the tap
+    assert network.energy["vddd"] == pytest.approx(1.2 * (farad * 0.4 + 1e-18 * 1.2), rel=1e-9, abs=0)
+    assert network.charge["tap"] == pytest.approx(-farad * 0.4, rel=1e-9, abs=0)
+    network.settle([("gate", "vss"), ("plate", "tap")])
+    assert network.energy["vddd"] == pytest.approx(1.2 * (farad * 0.4 + 1e-18 * 1.2), rel=1e-9, abs=0)
+    assert network.charge["tap"] == pytest.approx(0.0, abs=1e-21)
+
+
+def test_channel_charge_is_injected_into_a_floating_plate():
+    network = channel_network(0.3)
+    farad = 10e-15
+    channel = [("gate", "plate", farad, 0.3)]
+    network.settle([("gate", "vddd"), ("plate", "tap")], channel)
+    # the plate floats as the gate falls, and keeps the channel's electrons
+    network.settle([("gate", "vss")])
+    assert network.v("plate") == pytest.approx(0.5 - farad * 0.4 / (1e-12 + 1e-18), rel=1e-6)
+    assert network.v("plate") < 0.5
 
 
 def test_idle_energy():
@@ -407,3 +498,57 @@ def test_cap_area_at_the_corners():
         cap_area_density(header("cap_nokit"))
     with pytest.raises(MeasureError):
         cap_area_density(".temp 27\n")
+
+
+# decks of the model bench
+
+def load_bench(name):
+    import importlib.util
+    import pathlib
+    path = pathlib.Path(__file__).resolve().parents[1] / "benches" / f"{name}.py"
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_generated_decks_match_their_generator():
+    generator = load_bench("gen_model_decks")
+    for name, writer in generator.DECKS.items():
+        assert (generator.ROOT / "benches" / name).read_text() == writer(), name
+
+
+def test_switch_deck_holds_every_way():
+    generator = load_bench("gen_model_decks")
+    bench = load_bench("model")
+    text = (generator.ROOT / "benches" / "model_switches.sp").read_text()
+    names = bench.switch_names()
+    assert len(names) == 5 * 5 + 4 * 2
+    for name in names:
+        assert f"vb_{name[2:-4]} " in text
+
+
+def test_plain_deck_sets_parameters(tmp_path):
+    bench = load_bench("model")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.param divider=2 other=3\n.tran 1n 10u\n.control\nrun\n.endc\n.end\n")
+    text = bench.plain_deck(deck, "header.spice", "cells.spice", {"divider": 32}, step="5n")
+    lines = text.splitlines()
+    assert lines[:3] == ["title", ".include header.spice", ".include cells.spice"]
+    assert ".param divider=32 other=3" in lines
+    assert ".tran 5n 10u" in lines
+    with pytest.raises(MeasureError):
+        bench.plain_deck(deck, "header.spice", "cells.spice", {"missing": 1})
+
+
+def test_device_deck_geometry():
+    bench = load_bench("model")
+    geometry = deck_parameters(bench.DEVICE_DECK.read_text())
+    assert geometry["llong"] == pytest.approx(2e-6)
+    assert [geometry[f"level{index}"] for index in range(1, 5)] == [0.25, 0.5, 0.75, 1.0]
+    assert geometry["layout"] == 1
+
+
+def test_deck_parameters_skip_subcircuits():
+    text = ".param a=1 b={a*2}\n.subckt x p\n.param a=5\n.ends x\n.PARAM c=2u\n"
+    assert deck_parameters(text) == {"a": 1.0, "b": "{a*2}", "c": pytest.approx(2e-6)}
