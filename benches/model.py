@@ -16,7 +16,9 @@ import subprocess
 import sys
 import time
 
-import numpy as np
+# one BLAS thread, as each ngspice run has one; on these small systems more threads only add CPU time
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+import numpy as np  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -46,15 +48,12 @@ CONVERSION_WAVES = ["i(vvref)", "i(vvddd)", "v(vref_s)", "v(vddd_s)", "v(eoc)"] 
     f"v(code{bit})" for bit in range(9, -1, -1)] + ["v(xadc.v3q)", "v(xadc.vhalf)", "v(xadc.v1q)"]
 CONVERSION_NAMES = ["i_vref", "i_vddd", "v_vref", "v_vddd", "eoc"] + [
     f"code{bit}" for bit in range(9, -1, -1)] + ["v3q", "vhalf", "v1q"]
-# ngspice cuts trtol from 7 to 1 once XSPICE devices are in a circuit; xtrtol gives it back, which
-# halves the CPU time of a conversion (doc/notes/ci-whole-adc-steps.md)
-CONVERSION_OPTIONS = "xtrtol=7"
 
 
 def conversion_deck(header, netlist, top, vref):
     return staircase_deck("midstep-sar model bench, four-step conversions on transistors", header,
                           netlist, top, vref, False, CODES, (FIRST_SAMPLE, PERIOD, SUPPLY_RAMP), "5n",
-                          CONVERSION_WAVES, "conversions.dat", CONVERSION_OPTIONS)
+                          CONVERSION_WAVES, "conversions.dat")
 
 
 DEVICE_TYPES = {"sg13_lv_nmos": "lshort_lv", "sg13_lv_pmos": "lshort_lv", "sg13_hv_nmos": "lshort_hvn",
