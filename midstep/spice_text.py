@@ -202,12 +202,11 @@ def staircase_source(name, sign, vref, codes, first_sample, period, supply_ramp)
     return f"{name} {name[1:]}_s 0 pwl(" + " ".join(points) + ")"
 
 
-def staircase_deck(title, header, netlist, top, vref, one_step, codes, timing, step, waves, data,
-                   options=None):
+def staircase_deck(title, header, netlist, top, vref, one_step, codes, timing, step, waves, data):
     """Deck of the whole ADC in its bench frame converting codes, one a sample period.
 
     timing is (first sample, sample period, supply ramp) in seconds. The run writes waves to
-    data with wrdata. options, where given, is an .option line of the deck's own.
+    data with wrdata.
     """
     first_sample, period, supply_ramp = timing
     stop = first_sample + len(codes) * period + 10e-9
@@ -222,7 +221,6 @@ def staircase_deck(title, header, netlist, top, vref, one_step, codes, timing, s
         staircase_source("vinp", 1, vref, codes, first_sample, period, supply_ramp),
         staircase_source("vinn", -1, vref, codes, first_sample, period, supply_ramp),
         f".tran {step} {stop:.4e}",
-        *([f".option {options}"] if options else []),
         ".control",
         "set num_threads=1",
         "save " + " ".join(waves),
