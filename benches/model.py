@@ -2,12 +2,6 @@
 """Model of errors, noise and energy, with the block runs that give its parameters at one corner.
 
 Usage: model.py [--settling | --records]
-
-Every block run is a plain deck of benches/ completed with the corner's header, netlist and
-parameters. The bench runs them and four-step conversions of the whole ADC on transistors, and
-compares the model's energy with the transistors' conversion by conversion. --settling runs only
-the decks that the settling of the bottom plates needs, and prints its figures. --records runs the
-model's long records in place of the transistor conversions.
 """
 import os
 import pathlib
