@@ -86,6 +86,24 @@ def read_subckt(text, name):
     raise MeasureError(f"no subcircuit {name}" if body is None else f"subcircuit {name} has no .ends")
 
 
+def deck_parameters(text):
+    """Parameters of a deck's own .param lines outside its subcircuits, numbers as floats."""
+    found = {}
+    inside = False
+    for raw in text.splitlines():
+        words = raw.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = True
+        elif keyword == ".ends":
+            inside = False
+        elif keyword == ".param" and not inside:
+            found.update(_assignments(raw.split(None, 1)[1] if len(words) > 1 else ""))
+    return found
+
+
 def _assignments(text):
     """name=value pairs of a SPICE line, braces kept whole, numbers as floats."""
     found = {}
