@@ -9,12 +9,13 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from midstep.model import RESTORE_CYCLES, STEPPED, WEIGHTS  # noqa: E402
+from midstep.model import STEPPED, WEIGHTS  # noqa: E402
 
 WAYS = {"ref": 1.0, "3q": 0.75, "half": 0.5, "1q": 0.25, "low": 0.0}
 # a code whose switched capacitors alternate between the sides
 IDLE_CODE = 0b1010101010
 RESTORE_PERIOD = 200e-9
+WARM_UP_PULSES = 6
 GENERATED = "* written by benches/gen_model_decks.py, do not edit"
 
 
@@ -79,17 +80,17 @@ def idle(generator):
         lines.append(f"xdac{side} top{side} in boost vref v3q vhalf v1q vddd 0 {side_ports(side)} dac_side")
     if generator:
         points = ["0 0"]
-        for cycle in range(RESTORE_CYCLES):
+        for cycle in range(WARM_UP_PULSES):
             rise = 20e-9 + cycle * RESTORE_PERIOD
             fall = rise + RESTORE_PERIOD / 2
             points += [f"{rise:.4e} 0", f"{rise + 0.2e-9:.4e} {{vdd}}", f"{fall:.4e} {{vdd}}",
                        f"{fall + 0.2e-9:.4e} 0"]
-        settled = 20e-9 + RESTORE_CYCLES * RESTORE_PERIOD + 0.4e-6
+        settled = 20e-9 + WARM_UP_PULSES * RESTORE_PERIOD + 0.4e-6
         stop = settled + 0.5e-6
         lines += ["",
                   "* started with uic and left in phase b at once, the generator's gates stay off their working",
                   "* levels and its vref current reads ten times that of the whole ADC between conversions, so",
-                  f"* restore pulses {RESTORE_CYCLES} times first",
+                  f"* restore pulses {WARM_UP_PULSES} times first",
                   "vrestore restore 0 pwl(" + " ".join(points) + ")",
                   "xgen vref v3q vhalf v1q restore vddd 0 step_generator",
                   ".ic v(v3q)={0.75*vref} v(vhalf)={0.5*vref} v(v1q)={0.25*vref}",

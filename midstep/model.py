@@ -13,7 +13,9 @@ from midstep.spice_text import evaluate, read_subckt
 BITS = 10
 WEIGHTS = [256, 128, 64, 32, 16, 8, 4, 2, 1]
 STEPPED = 5
-RESTORE_CYCLES = 6
+# bit cycles through which restore stays high in four-step mode, from hold rising; the generator
+# changes phase at hold and at the falling quarter that ends a cycle
+RESTORE_HIGH = (1, 3, 4, 6)
 BOLTZMANN = 1.380649e-23
 CAP_EDGE_F_PER_UM = 0.04e-15
 CAP_MATCHING_UM = 0.01
@@ -725,30 +727,30 @@ def conversion_events(code, four_step):
     """
     names = switch_names()
     ways = {side: {name: "in" for name in names} for side in "pn"}
+    def phase_of(cycle):
+        return "a" if four_step and cycle in RESTORE_HIGH else "b"
+
     events = [(_copy(ways), "b", True)]
     for side in "pn":
         for name in names:
             ways[side][name] = "ref"
-    events.append((_copy(ways), "b", False))
+    events.append((_copy(ways), phase_of(1), False))
     for j in range(BITS):
         bit = (code >> (BITS - 1 - j)) & 1
         higher = "n" if bit else "p"
-        restore = four_step and j < RESTORE_CYCLES
-        if j < len(WEIGHTS):
-            name = names[j]
-            if four_step and j < STEPPED:
-                sequence = [("3q", "a" if restore else "b"), ("half", None),
-                            ("1q", "b"), ("low", None)]
-            else:
-                sequence = [("low", "a" if restore else "b"), (None, "b")]
+        if j < len(WEIGHTS) and four_step and j < STEPPED:
+            steps = ["3q", "half", "1q", "low"]
+        elif j < len(WEIGHTS):
+            steps = ["low", None]
         else:
-            sequence = [(None, "a" if restore else "b"), (None, "b")]
+            steps = [None, None]
         phase = events[-1][1]
-        for way, new_phase in sequence:
+        for index, way in enumerate(steps):
             if way is not None:
-                ways[higher][name] = way
-            if new_phase is not None:
-                phase = new_phase
+                ways[higher][names[j]] = way
+            # the last event of a cycle is its falling quarter, where the pointer moves
+            if index == len(steps) - 1:
+                phase = phase_of(j + 2)
             events.append((_copy(ways), phase, False))
     return events
 

@@ -380,8 +380,16 @@ def test_conversion_events_follow_the_code():
     assert final["p"]["xsw7"] == "low" and final["n"]["xsw7"] == "ref"
     assert sum(1 for ways, _, _ in events if "3q" in ways["p"].values() or "3q" in ways["n"].values()) == 5
     assert events[0][2] and not events[1][2]
+    # restore high from hold through cycle 1, in cycles 3 and 4 and in cycle 6, changing at falling quarters
     phases = [phase for _, phase, _ in events]
-    assert phases.count("a") > 0
+    assert phases[:2] == ["b", "a"]
+    cycles = [phases[2 + 4 * j:6 + 4 * j] for j in range(5)]
+    assert cycles[0] == ["a", "a", "a", "b"]
+    assert cycles[1] == ["b", "b", "b", "a"]
+    assert cycles[2] == ["a", "a", "a", "a"]
+    assert cycles[3] == ["a", "a", "a", "b"]
+    assert cycles[4] == ["b", "b", "b", "a"]
+    assert phases[22:24] == ["a", "b"] and set(phases[24:]) == {"b"}
     one = model.conversion_events(0b1010000000, False)
     assert all(phase == "b" for _, phase, _ in one)
     assert not any("3q" in ways["p"].values() for ways, _, _ in one)
