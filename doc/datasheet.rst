@@ -962,14 +962,15 @@ that the pointer is on. The group and pointer enables move only at a falling qua
      - rising edge of ready gated for capacitor c (decide_clock[c])
      - the decision for capacitor c, which side is discharged. Their data are outp gated by the
        pointer bit, so they stay still at every other capacitor.
-   * - code[9:1]
-     - latches of select_n[8:0], open while the tenth decision's clock is high and through reset
-     - the result's upper bits. No clock moves a select flag after the tenth decision.
-   * - code[0], finished
-     - rising edge of ready gated by group 2 to 0 and passed[0] (the tenth decision's clock)
-     - the last bit from outp, loaded once while finished is low
+   * - code[9:5], finished
+     - rising edge of ready gated by group 2 to 0 and passed[0] (the tenth decision's clock, upper gate)
+     - the result's upper bits from select_n[8:4], and the end of the conversion's decisions. No clock
+       moves a select flag after the tenth decision, so a stray ready reloads the same bits.
+   * - code[4:1], code[0]
+     - the same clock through its own gate (lower gate)
+     - select_n[3:0], and the last bit from outp, loaded once while finished is low
    * - eoc
-     - falling edge of the same clock, cleared while sample is high
+     - falling edge of the upper gate's clock, cleared while sample is high
      - end of conversion, about D after the code is loaded
    * - way enables, restore, run
      - none (decoded)
@@ -1019,7 +1020,7 @@ get one sg13g2_buf_1, whose supplies are connected at once, and the buffers and 
 three reach through gates, up to register pins and ports, are kept from the resizer. The tree builder is
 given no clock, so no clock tree is built. The other inputs get the stock port buffers and the
 outputs none. The core is 75 um
-square in a 125 um die at a placement density of 0.75. The routed block holds 257 cells in 3678 um2. The
+square in a 125 um die at a placement density of 0.75. The routed block holds 256 cells in 3832 um2. The
 constraints (``benches/flow/sar_control.sdc``) describe the loop at fast, where it runs shortest, from
 ``signoff sim signoff/midstep_sar.toml loop --corner fast``.
 
@@ -1045,20 +1046,18 @@ constraints (``benches/flow/sar_control.sdc``) describe the loop at fast, where 
      - timed from a virtual clock halfway between a falling ready and a falling quarter
    * - outputs
      - settle within 2 ns of the edge that moves them, counted from the clock port
-   * - pointer flip-flops to outputs
-     - within the 45.83 ns before ready rises again, in place of the 2 ns budget
-   * - select flags to code latches
-     - two bit cycles for setup, one for hold
+   * - pointer flip-flops to the way enables, run, eoc and code
+     - within the 45.83 ns before ready rises again, in place of the 2 ns budget; restore keeps the
+       2 ns budget
    * - derate and corners
      - 0.95 early and 1.05 late, setup on the slow Liberty (1.08 V, 125 C), hold on the fast one
        (1.32 V, -40 C)
 
-The two exceptions follow from the clocking. The pointer bits move at a falling quarter with ready low,
-where every stepped capacitor's ways already follow the levels of ready and quarter, so no output moves
-with them, and their paths through the group and capacitor gates are held to the same window as the
-clock-gating checks of those gates. The select flags move only at their own decisions, the last one a
-bit cycle before the tenth decision opens the code latches, so the same-edge path that OpenSTA would
-otherwise time into an open latch does not occur. OpenSTA leaves the flip-flops' clear-to-output arcs
+The one exception follows from the clocking. The pointer bits move at a falling quarter with ready low,
+where every stepped capacitor's ways already follow the levels of ready and quarter, so no way enable
+moves with them, and their paths through the group and capacitor gates are held to the same window as
+the clock-gating checks of those gates. restore does move with the pointer bits, at five of its six
+edges, so its paths from them keep the 2 ns budget. OpenSTA leaves the flip-flops' clear-to-output arcs
 untimed, so the clear as hold falls is checked only by the gate-level run, and the sequencer and restore
 gates get no clock-gating check, because no register follows them.
 
@@ -1078,28 +1077,27 @@ on no net in the final database.
      - 0 (0 of 1514 supply pins)
      - flow_routed, at most 0
    * - worst setup slack at slow
-     - 0.1164 ns, outp to the data of code[0]
+     - 0.1307 ns
      - flow_setup, at least 0
    * - worst hold slack at fast
-     - 0.1896 ns, finished to the data of code[0]
+     - 0.0799 ns
      - flow_hold, at least 0
    * - extra or missing pulses, slow and fast, both modes
      - 0
      - flow_pulses, at most 0
 
-The figures were printed by ``signoff sim signoff/midstep_sar.toml flow``, where the flow took 1.7
-minutes. On its final database with the constraints and the slow Liberty, report_checks to all outputs
-gives 1.53 ns for the slowest (low_n_p[6]) against the 2 ns budget.
+The figures were printed by ``signoff sim signoff/midstep_sar.toml flow``, where the flow took 1.6
+minutes.
 
 Energy of the control logic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The energy of the routed netlist is the report_power estimate of the typical Liberty with the activity
-of a gate-level run through the energy bench's eight codes at the typical loop timing (ready high 97.03
-ns, low 106.10 ns, quarter 47.55 ns behind it, from ``signoff sim signoff/midstep_sar.toml loop --corner
-typ``) and 5 fF on every output, printed by ``benches/logic_power.py four one --codes 64 192 320 448 576
-704 832 960 --ready-high 97.03 --ready-low 106.10 --quarter 47.55 --load-ff 5`` with the netlist and
-parasitics of the flow run above.
+of a gate-level run through the energy bench's eight codes at the typical loop timing (ready high 97.17
+ns, low 105.4 ns, quarter 47.69 ns behind it, as the energy bench measured them at typ) and 5 fF on every
+output, printed by ``benches/logic_power.py four one --codes 64 192 320 448 576 704 832 960 --ready-high
+97.17 --ready-low 105.4 --quarter 47.69 --load-ff 5`` with the netlist and parasitics of the flow run
+above.
 
 .. list-table::
    :header-rows: 1
@@ -1108,46 +1106,46 @@ parasitics of the flow run above.
      - four-step
      - one-step
    * - clock buffers (the port buffers of ready and quarter)
-     - 0.59 pJ
-     - 0.59 pJ
-   * - latches (code[9:1])
-     - 0.43 pJ
-     - 0.43 pJ
-   * - flip-flops (30)
-     - 3.90 pJ
-     - 3.90 pJ
+     - 0.58 pJ
+     - 0.58 pJ
+   * - flip-flops (39)
+     - 4.51 pJ
+     - 4.51 pJ
    * - other buffers (placement buffers on hold and the clear)
-     - 0.50 pJ
-     - 0.50 pJ
+     - 0.42 pJ
+     - 0.42 pJ
    * - port buffers (outp and the other inputs)
-     - 0.26 pJ
-     - 0.26 pJ
+     - 0.31 pJ
+     - 0.31 pJ
    * - other register logic (group, capacitor and data gates, pointer decode, restore, clears)
-     - 3.27 pJ
-     - 3.21 pJ
+     - 3.33 pJ
+     - 3.25 pJ
    * - sequencers
-     - 2.22 pJ
-     - 1.05 pJ
+     - 2.19 pJ
+     - 1.04 pJ
    * - leakage
+     - 0.37 pJ
      - 0.36 pJ
-     - 0.35 pJ
    * - total
-     - 11.53 pJ
-     - 10.29 pJ
+     - 11.69 pJ
+     - 10.46 pJ
 
 Synthesised, with no wires and the ports undriven, the same command without the netlist gives 9.04 pJ
 in four-step mode and 8.00 pJ in one-step mode. The flip-flops are the largest part. report_power counts
 53 to 64 fJ for a clock cycle of sg13g2_dfrbpq_1 and about 12 fJ for each move of its data while its
 clock is low, and each select flag and pointer bit draws 120 to 150 fJ a conversion with its clear. The
-flip-flops, latches, sequencers and leakage take 6.92 pJ in four-step mode, and the other 4.62 pJ
-carries about 60 edges of ready, quarter and outp through a buffer and two levels of gates, and hold and
-the clear to their loads.
+flip-flops, sequencers and leakage take 7.07 pJ in four-step mode, and the other 4.62 pJ carries about
+60 edges of ready, quarter and outp through a buffer and two levels of gates, and hold and the clear to
+their loads. code[9:1] were latches of the select flags for a while, which drew 11.53 pJ, but a runt on
+ready at the tenth decision could set finished and leave the latches on the previous result (see the
+Design review), so they are flip-flops on the clock that sets finished again.
 
 Residual hazards
 ~~~~~~~~~~~~~~~~
 
 A runt during the tenth decision is taken as that decision and can cost 1 LSB, because the code then
-loads once. A ready edge within the setup and hold window of a pointer bit around a falling quarter can
+loads once. code[9:5] and finished share one clock gate, so a runt that sets finished has clocked
+them too. A ready edge within the setup and hold window of a pointer bit around a falling quarter can
 go either way. A rising ready while the pointer is still on a decided capacitor, between its falling
 ready and its falling quarter with the comparator held in reset, clocks that capacitor's flags again
 with outp low. If it is still high as quarter falls, the pointer stays, and if it lasts until its own

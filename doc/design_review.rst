@@ -250,9 +250,11 @@ It was put to one reviewer who had no part in it and was given only the specific
 design. The reviewer ran the earlier and the changed RTL side by side in Icarus under 34,250 disturbed
 runs at typical and fast loop timing in both modes, the routed netlist with OpenSTA's delays at slow and
 fast in 35,716 runs, static timing at three corners and the routed netlist's energy. In normal
-conversions both designs gave the same outputs at every instant. The restore schedule and the code latches
-changed after the review. They were checked by the logic and flow
-benches and not reviewed.
+conversions both designs gave the same outputs at every instant. The restore schedule, the code latches
+and a kept buffer on outp came after that review and were put to a second reviewer in the same way, who
+ran the RTL against the reviewed version, the routed netlist with SDF delays, static timing with the
+clear arcs enabled, and the cone of the tenth decision's clock on transistors in ngspice at three
+corners. Findings 24 to 26 are from that second review.
 
 .. list-table::
    :header-rows: 1
@@ -297,3 +299,41 @@ of their own cleared the warning as well but drew 11.89 against 11.53 pJ a conve
 mode. report_power with the constraints' clocks loaded counts the clock nets at the
 162 ns period and gives about 42 pJ, so the energy is taken from the gate-level run's activity alone, as
 ``benches/logic_power.py`` does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 24
+     - code[9:1] were latches of the select flags, opened by the tenth decision's clock through one more
+       gate. A ready runt at the tenth decision of 0.209 to 0.259 ns at typical (0.332 to 0.417 ns at
+       slow, 0.146 to 0.174 ns at fast, or 0.5 ns reaching only 0.68 V) clocked finished and code[0] but
+       opened the latches too briefly, so run fell with code[9:1] on the previous result (1023 read as
+       31). The flip-flops of the reviewed version showed no such band at any corner.
+     - wrong code, on a runt in a band 30 to 90 ps wide
+     - code[9:1] are flip-flops again, code[9:5] on the same gated clock as finished and code[4:1] on the
+       second gate, as in the reviewed version. The four-step logic energy rose from 11.53 to 11.69 pJ.
+     - the reviewer's bisection of the runt's width and height on the transistor-level cone, run on the
+       reviewed version and on the latches; it was not repeated on the final netlist, whose result path
+       has the reviewed version's structure
+   * - 25
+     - A stray ready across the falling hold, with the code latches still open because passed[0] was
+       set, let the cleared select flags through before the latches closed, so the code of a finished
+       conversion became 1 after eoc (8 of 16 cases at each corner in the gate-level run with SDF).
+     - minor, destroys the result after eoc on a stray ready across the clear
+     - The flip-flops of finding 24, which hold the code through the clear.
+     - the reviewer's gate-level run of the stray across the clear, which kept the code in all 16 cases
+       on the reviewed version's flip-flops
+   * - 26
+     - The exception that holds the pointer flip-flops' paths to the outputs to the 45.83 ns before ready
+       rises again covered restore, which the new schedule moves with passed[8], [7], [5], [4] and [3] at
+       five of its six edges, so a late restore edge would still have met the constraints.
+     - minor
+     - The exception names the way enables, run, eoc and code, and restore keeps the 2 ns budget of the
+       outputs.
+     - flow_setup in the flow bench, which times passed to restore against 2 ns

@@ -122,14 +122,6 @@ endmodule
 
 // the enable of one half of the code latches, kept as its own module so that each half has its
 // own gate
-module result_gate (
-  input  logic clock,
-  input  logic rst_n,
-  output logic open
-);
-  assign open = clock | ~rst_n;
-endmodule
-
 // restore is high from hold through bit cycle 1, in cycles 3 and 4 and in cycle 6, in four-step
 // mode. Every pointer bit enters once, so a move, which changes one bit while ready is low, moves
 // restore at most once. The module keeps synthesis from sharing these terms with the pointer
@@ -189,8 +181,8 @@ module sar_control (
   logic [2:0] quarter_group;
   logic [2:0] outp_group;
   logic       finished;
-  logic       last_clock;
-  logic [1:0] code_open;
+  logic       last_clock_high;
+  logic       last_clock_low;
   logic       last_bit;
 
   assign clear_n     = rst_n & hold;
@@ -225,38 +217,42 @@ module sar_control (
 
   // result and end of conversion
   // The tenth decision's clock rises with ready once passed[0] is set. Run then drops and parks
-  // the comparator, so ready should not rise again before the clear. The upper bits are latches
-  // of the select flags, open while that clock is high, and no clock moves a select flag after
-  // the tenth decision, so a stray ready edge opens them on unchanged bits. They are also open
-  // through reset, where the select flags are clear. The last bit comes from outp and still loads
-  // only while finished is low, and finished stays out of the clock to avoid a runt pulse.
-  last_gate tenth (.ready_group(ready_group[0]), .last(passed[0]), .clock(last_clock));
-  result_gate high (.clock(last_clock), .rst_n, .open(code_open[1]));
-  result_gate low (.clock(last_clock), .rst_n, .open(code_open[0]));
+  // the comparator, so ready should not rise again before the clear. The upper bits copy the
+  // select flags, which no clock moves after the tenth decision, so a stray ready edge reloads
+  // them unchanged. The last bit comes from outp and still loads only while finished is low, and
+  // finished stays out of the clock to avoid a runt pulse. The clock has two gates, one for each
+  // half of the result, and finished shares the gate of the upper half, so a runt that sets it
+  // has clocked those bits too.
+  last_gate high (.ready_group(ready_group[0]), .last(passed[0]), .clock(last_clock_high));
+  last_gate low (.ready_group(ready_group[0]), .last(passed[0]), .clock(last_clock_low));
 
   assign last_bit = passed[0] & ~outp_group[0];
 
-  always_ff @(posedge last_clock or negedge clear_n)
+  always_ff @(posedge last_clock_high or negedge clear_n)
     if (!clear_n)
       finished <= 1'b0;
     else
       finished <= 1'b1;
 
-  always_latch
-    if (code_open[1])
-      code[9:5] = select_n[8:4];
+  always_ff @(posedge last_clock_high or negedge rst_n)
+    if (!rst_n)
+      code[9:5] <= '0;
+    else
+      code[9:5] <= select_n[8:4];
 
-  always_latch
-    if (code_open[0])
-      code[4:1] = select_n[3:0];
+  always_ff @(posedge last_clock_low or negedge rst_n)
+    if (!rst_n)
+      code[4:1] <= '0;
+    else
+      code[4:1] <= select_n[3:0];
 
-  always_ff @(posedge last_clock or negedge rst_n)
+  always_ff @(posedge last_clock_low or negedge rst_n)
     if (!rst_n)
       code[0] <= 1'b0;
     else if (!finished)
       code[0] <= last_bit;
 
-  always_ff @(negedge last_clock or negedge eoc_clear_n)
+  always_ff @(negedge last_clock_high or negedge eoc_clear_n)
     if (!eoc_clear_n)
       eoc <= 1'b0;
     else

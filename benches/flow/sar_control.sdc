@@ -58,17 +58,10 @@ set_output_delay 0 -clock ready [all_outputs]
 set_max_delay 2.0 -from [get_clocks {ready quarter idle}] -to [all_outputs]
 
 # The pointer bits move at a falling quarter while ready is low, where every stepped capacitor's
-# way already follows the levels of ready and quarter, so no output moves with them. Their paths
-# through the group and capacitor gates to the outputs are held to the time before ready rises
-# again instead, the same time that the clock-gating checks of those gates have.
+# way already follows the levels of ready and quarter, so no way enable moves with them. Their
+# paths through the group and capacitor gates to those outputs are held to the time before ready
+# rises again instead, the same time that the clock-gating checks of those gates have. restore
+# moves with the pointer bits at five of its six edges, so it keeps the 2 ns budget.
 set_max_delay [expr {$cycle - $quarter_fall}] -from [all_registers -fall_clock quarter] \
-  -to [all_outputs]
+  -to [get_ports {run eoc code* ref_* q3_* half_* q1_n_* low_n_*}]
 
-# The code latches open at the tenth decision and take the select flags, which move only at
-# their own decisions, the last of them one bit cycle earlier. The same-edge path that OpenSTA
-# would time from a select flag into an open latch does not occur, so those paths get a second
-# bit cycle for setup, and hold is checked against the edge before.
-set_multicycle_path 2 -setup -from [all_registers -edge_triggered] \
-  -to [all_registers -level_sensitive]
-set_multicycle_path 1 -hold -from [all_registers -edge_triggered] \
-  -to [all_registers -level_sensitive]
