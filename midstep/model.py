@@ -189,7 +189,9 @@ def settling_matrix(timing, time_constants, vref, four_step=True):
     """Residue on each capacitor's bottom plate at every later decision, in V.
 
     time_constants[k] lists the time constant of each step of capacitor k. Entry [k, j] is the
-    residue of the capacitor selected by decision k when decision j is made.
+    residue of the capacitor selected by decision k when decision j is made. Each step hands the plate
+    to a new way, so what the previous way left unsettled decays from then on with the new way's
+    time constant: e_n = (e_(n-1)(s_n) + step) exp(-(t - s_n) / tau_n) for s_n <= t.
     """
     count = len(WEIGHTS)
     matrix = np.zeros((count, BITS))
@@ -201,8 +203,11 @@ def settling_matrix(timing, time_constants, vref, four_step=True):
             raise MeasureError(f"capacitor {k} needs {len(starts)} time constants")
         for j in range(k + 1, BITS):
             instant = timing.decision(j - k - 1)
-            matrix[k, j] = sum(residue(size, instant - start, tau)
-                               for start, tau in zip(starts, time_constants[k]))
+            left = 0.0
+            ends = starts[1:] + [instant]
+            for start, end, tau in zip(starts, ends, time_constants[k]):
+                left = residue(size + left, end - start, tau)
+            matrix[k, j] = left
     return matrix
 
 

@@ -159,6 +159,11 @@ def test_settling_residue():
     assert matrix[0, 1] == pytest.approx(expected)
     assert matrix[0, 2] < matrix[0, 1]
     assert matrix[5, 6] == pytest.approx(math.exp(-15.5))
+    # a slow way early and a fast way last: what the slow way leaves decays with the fast one
+    mixed = model.settling_matrix(timing, [[10e-9, 10e-9, 40e-9, 2e-9]] * 5 + [[10e-9]] * 4, 1.0)
+    at_third_step = 0.25 * (math.exp(-100e-9 / 10e-9) + math.exp(-75e-9 / 10e-9))
+    at_last_step = (0.25 + at_third_step) * math.exp(-25e-9 / 40e-9)
+    assert mixed[0, 1] == pytest.approx((0.25 + at_last_step) * math.exp(-30e-9 / 2e-9))
     with pytest.raises(MeasureError):
         model.settling_matrix(timing, [[1e-9]] * 9, 1.0)
     with pytest.raises(MeasureError):
