@@ -32,7 +32,9 @@ conversion: setup all
 
 # each block's shortest bench at the crossings of the ranges, mid-scale codes at fast and hot, the staircase
 # at the slowest loop (ss, 85 C, 1.08 V), and every node of the other blocks against their rails
-CROSSINGS := ss_cold_high,ff_hot_low,ss_hot_low,sf_cold_low,fs_cold_low,ss_bcs,ff_wcs
+CROSSINGS := ss_cold_high,ff_hot_low,ff_cold_high,ss_hot_low,sf_cold_low,fs_cold_low,ss_bcs,ff_wcs
+# the generator with its thick-oxide devices at the opposite process, at the ss and ff crossings
+OPPOSED := ss_cold_high,ff_hot_low,ff_cold_high,ss_hot_low,ss_bcs,ff_wcs
 CROSSING_CONFIG := signoff/crossings/crossings.toml
 
 # every run goes ahead when one misses a row, and the target fails at the end if any did
@@ -43,6 +45,7 @@ crossings: setup all
 	signoff sim $(CROSSING_CONFIG) midscale --corner fast || status=1; \
 	signoff sim $(CROSSING_CONFIG) staircase --corner ss_hot_low || status=1; \
 	signoff sim $(CROSSING_CONFIG) rails --corner typ,slow,fast -j 3 || status=1; \
+	signoff sim $(CROSSING_CONFIG) generator_opposed --corner $(OPPOSED) -j 4 || status=1; \
 	exit $$status
 
 # linearity over every code and a 65536-point spectrum from the model, with its block runs at typ

@@ -11,7 +11,7 @@ SystemVerilog control block holds the SAR register and the per-capacitor step se
 
 Every figure below was simulated in ngspice on transistors, except the SNDR and the model's energy,
 which come from the Python model with its parameters from block runs at the same corner. The comparator and the step generator with
-its six capacitor arrays are drawn, and every bench of the whole ADC, the offset, loop and generator
+its seven capacitor arrays are drawn, and every bench of the whole ADC, the offset, loop and generator
 benches simulate their extracted netlists (capacitance only). The sampling switch, the arrays, the bottom
 switches, the ready detector, the delay line and the reference decoupling are schematics with estimated
 wire loads. A figure of a bench that includes one of those is marked "schematic" by the sign-off command,
@@ -120,8 +120,10 @@ Each bit cycle is ready rising, quarter rising D/2 later, the comparator reset D
 falling, quarter falling D/2 later, and the next evaluation D after ready fell. The capacitor that a
 decision selects steps from vref to v3q as ready rises, to vhalf as quarter rises, to v1q as ready falls
 and to vss as quarter falls. The four smallest capacitors, and every capacitor in one-step mode, go from
-vref to vss as ready rises. The generator reconfigures on each edge of restore, which follows ready during
-the first six bit cycles in four-step mode and stays low otherwise.
+vref to vss as ready rises. The generator reconfigures on each edge of restore. In four-step mode restore rises with
+hold and changes only as quarter falls at the end of bit cycles 1, 2, 4, 5 and 6, so it is high through
+bit cycles 1, 3, 4 and 6 and each phase has a whole bit cycle to settle (six edges a conversion). In
+one-step mode it stays low.
 
 
 Characteristics
@@ -526,8 +528,8 @@ the generator, and ``midstep/stress.py`` gives each sg13_lv device's gate-source
 drain-source, gate-bulk and junction voltage over the run, as the worst value held for at least 1 ns and
 as the raw peak. The held oxide voltage (the larger of the gate-source and gate-drain voltage) and the
 held drain-source voltage are the project's rows, at most the 1.6 V that the sg13_lv model cards give.
-The generator's two gate-line devices that carry vhalf plus vddd are the kit's thick-oxide devices, which
-carry no such figure.
+The generator's bootstrap devices that carry vhalf plus vddd on its two gate lines, and the two senses
+of those lines in its interlock, are the kit's thick-oxide devices, which carry no such figure.
 
 .. list-table::
    :header-rows: 1
@@ -852,12 +854,16 @@ the integration time. The offset follows the top plates' common mode, which fall
 during a conversion, so it acts as a code-dependent error.
 
 The energy part is a charge network of both arrays, every bottom switch with its driver, the top-plate
-loads and the extracted step generator, with gate and junction capacitances from a device run at the
-corner, and every event settled completely. Idle currents come from a run with the generator cycled
-through its restore pulses. The taps' leakage is charged to vref at the taps' ratios. With ideal taps
-the generator is replaced by three ideal sources counted with vref. The transistor figure beside it is
-one four-step conversion of code 160 after a settling conversion at 512 from power-up, integrated at the
-vref and vddd sources over one sample period, on the extracted comparator and generator.
+loads and the extracted step generator, with every event settled completely. A MOS gate has its overlap
+and fringe capacitance to drain and source at all times, and while the device conducts a channel charge
+that follows the channel's level, both from a device run at the corner (the gate swung with the channel
+on its rail and held at each tap). Idle currents come from a run with the generator cycled through its
+restore pulses, and the taps' leakage is charged to vref at the taps' ratios. With ideal taps the
+generator is replaced by three ideal sources counted with vref. The transistor figures beside it are
+three four-step conversions of codes 160, 480 and 864 after a settling conversion at 512 from power-up,
+integrated at the vref and vddd sources over each sample period, on the extracted comparator and
+generator. agree takes the worst of the three conversions, and the vref and vddd errors of each are
+printed beside it.
 
 .. list-table::
    :header-rows: 1
@@ -904,10 +910,15 @@ vref and vddd sources over one sample period, on the extracted comparator and ge
      - agree, at most 15
 
 The figures of this section were printed by the model bench in ``signoff run
-signoff/midstep_sar.toml``, which took 8.2 to 8.7 minutes a corner on one thread. The estimate sqrt(2^N) sigma_u/Cu gives 0.039 LSB of DNL sigma. The model's
-figure, from the transition levels of 100 draws, is lower, and the difference is not analysed
-further. The model's vddd part lies 0.6 to 1.1 pJ above the transistors'
-at every corner while its vref part agrees within 1.5 %, and the cause is not found.
+signoff/midstep_sar.toml``. The model prints sqrt(2^(N-2)) sigma_u/Cu as its estimate of the worst DNL
+sigma, 0.0195 LSB at typ. Each side holds 2^(N-1) units and its top plate moves by the ratio of the
+switched capacitors to its own total, so the mid-scale code's width is set by two ratios of
+2^(N-2) units against the rest, one on each side, each with a variance of 2^(N-1) sigma_u^2/4 in
+LSB^2. The sum gives 2^(N-2) sigma_u^2, a quarter of the variance of one conventional array of 2^N units.
+``tests/test_model.py`` checks the estimate against 800 drawn arrays. The model's vddd part once lay
+0.6 to 1.1 pJ above the transistors' at every corner, because every gate was given the charge that it
+holds with its channel on the rail, so the generator's switches at the taps read up to 45 % high. The
+gate model above mends it.
 
 Longer records run by ``make records`` at typ, outside the sign-off, took 2 min 48 s with no failure.
 Over every code, the worst of 20 draws gave 0.048 LSB of DNL and 0.063 LSB of INL from the transition
@@ -930,8 +941,12 @@ leaves these figures unchanged.
    layout.
 
 The planted circuit fault ``tests/faults/low_way_narrow.patch`` draws the b256 low way of bottom_switch5
-ten times narrower. The model's switch run then reads 2741 Ohm against 251 Ohm, the way's time constant
-rises from 3.3 to 35.9 ns, and the SNDR at typ falls to 46.95 dB, which the row resolve catches.
+ten times narrower. The settling bench (``benches/model.py --settling``) takes the way resistances from
+a switch deck and the bit timing from the loop deck of the same corner, and the model's residue at the
+next decision rises from 0.20 to 58,370 uV at typ (``signoff sim signoff/midstep_sar.toml settling
+--corner typ`` on the patched copy), which the project's row settle (at most 100 uV, the settling part
+of the error budget) catches. A step's residue decays with the way that takes over from it, as the
+settling chain of the model gives.
 
 Control logic
 -------------
@@ -1189,12 +1204,16 @@ are also measured by the project's own ``midstep/kit_rules.py`` in those runs.
      - 3.6 um
      - 0
 
-The comparator's input pair is a common centroid of 1.5 um fingers on one diffusion, dummy A A B B B B A
-A dummy, with the latch rows mirrored about the pair's axis and every differential pair of tracks between
+The comparator's input pair is a common centroid of 1.5 um fingers on one diffusion, with two dummies at
+each end (dummy dummy A A B B B B A A dummy dummy), so that every finger of the pair stands at least two
+fingers from the end of the diffusion and from the well edge. The latch rows are mirrored about the pair's axis and every differential pair of tracks between
 shields with mirrored lengths. Its bias resistor is ten straight rhigh segments of 50 um joined in
-Metal1. Each 32 pF capacitor of the generator is 25 cap_cmim units of 29.15 um, the largest that the
-kit's generator draws, and the flying capacitors carry their Metal5 bottom plates on their upper terminal,
-so that the plate's substrate parasitic hands its charge down to the lower tap.
+Metal1. Each capacitor array of the generator is 25 cap_cmim units of 29.15 um (32 pF), the largest that
+the kit's generator draws. The three tanks and the two flying capacitors of stage 2 take one array each,
+and the stage 1 flying capacitor two, because every charge that the taps return to vref passes through
+it. The flying capacitors carry their Metal5 bottom plates on their upper terminal, so that the plate's
+substrate parasitic hands its charge down to the lower tap, except the second array of stage 1, which
+faces the other way so that the two plates' parasitics balance at vhalf.
 
 .. figure:: img/comparator_layout.png
 
@@ -1203,7 +1222,7 @@ so that the plate's substrate parasitic hands its charge down to the lower tap.
 
 .. figure:: img/step_generator_layout.png
 
-   The step generator with its six capacitor arrays, drawn by ``python3 doc/plot_layout.py
+   The step generator with its seven capacitor arrays, drawn by ``python3 doc/plot_layout.py
    build/layout/step_generator.gds doc/img/step_generator_layout.png``.
 
 .. figure:: img/staircase.png
@@ -1249,8 +1268,8 @@ Blocks
      - input, vref and vss ways of one of the four smallest capacitors or the dummy
    * - comparator
      - 1
-     - 28
-     - pmos-input integrator with a clocked current-source tail, biased from an rhigh resistor and a diode, a separate latch stage, and two dummies of the input pair (drawn)
+     - 30
+     - pmos-input integrator with a clocked current-source tail, biased from an rhigh resistor and a diode, a separate latch stage, and two dummies at each end of the input pair (drawn)
    * - ready_detector
      - 1
      - 6
@@ -1261,8 +1280,8 @@ Blocks
      - current-starved delay D from ready to the comparator clock, with a tap at D/2 for quarter
    * - step_generator
      - 1
-     - 42
-     - two-stage switched-capacitor generator of v3q, vhalf and v1q from vref, with six 32 pF tank and flying capacitors of 25 units each (drawn); four of its MOS are thick-oxide
+     - 44
+     - two-stage switched-capacitor generator of v3q, vhalf and v1q from vref, with seven capacitor arrays of 25 units (32 pF) as three tanks and three flying capacitors (drawn); six of its MOS are thick-oxide
    * - ref_decap
      - 1
      - 0
@@ -1272,7 +1291,7 @@ Blocks
      - logic
      - SAR register, one-hot bit pointer and the step sequencers of the ten capacitors of each side
 
-The whole ADC holds 439 MOS, within the architecture's budget of 450 that keeps one conversion within a few
+The whole ADC holds 443 MOS, within the architecture's budget of 450 that keeps one conversion within a few
 minutes of simulation on one thread.
 
 Open items

@@ -337,3 +337,100 @@ mode. report_power with the constraints' clocks loaded counts the clock nets at 
      - The exception names the way enables, run, eoc and code, and restore keeps the 2 ns budget of the
        outputs.
      - flow_setup in the flow bench, which times passed to restore against 2 ns
+
+Review of the built specification
+---------------------------------
+
+The landed macro, with every row met as the project then counted it, was read as netlists, layout
+scripts, model and run folders of a clean-clone run of ``.ci/run``, and the model's energy network and
+the extracted generator were rerun at three corners. Findings L1 to L7 came from that reading. Each
+figure below names the run that printed it; ``signoff sim`` runs are of ``signoff/midstep_sar.toml``
+unless the line says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The saving counted vref, the vddd transistors and the sequencer instances, while the
+       specification counts the sequencers' supply, which is the whole vddd rail with the SAR register
+       on it. On that count the landed design gave 45.90 against 52.09 pJ at typ, a saving of 11.9 %,
+       and the register alone drew 23.43 pJ in clock trees, enable latches, flip-flops and resizer
+       buffers.
+     - blocks save_energy
+     - The energy bench counts vref, the vddd transistors and every instance of the routed control
+       netlist with its leakage, in both modes over the same eight levels, and prints each part and
+       the logic's split by cell class. The control logic lost its clock trees, enable latches and
+       unneeded buffers (findings 22 to 26), from 26.66 to 11.69 pJ in four-step mode.
+     - the energy bench (save_energy, save_energy_stretch, sip_power); the saving was 22.43 % at typ in
+       the clean-clone run of ``.ci/run`` on commit 9bd2ec8
+   * - L2
+     - The generator gave away about 5 pJ of what ideal taps save, and generator_settle, which reads
+       the taps at the end of a conversion, could not see the taps move by 9 to 11 % (v3q, vhalf) and
+       25 to 30 % (v1q) during the b256 steps.
+     - degrades save_energy
+     - The generator bench prints each tap's largest excursion during the conversions beside
+       generator_settle. The tanks, restore schedule, switches and bootstraps were resized for energy
+       with the model, then run on transistors. The four-step vref and vddd parts came to 16.19 and
+       1.436 pJ at typ (``signoff sim ... energy --corner typ``), 2.66 pJ above the model's 14.97 pJ
+       with ideal taps (``signoff sim ... model --corner typ``), so the aim of 2 pJ is missed by
+       0.66 pJ. The generator grew from 0.181 to 0.2436 mm2.
+     - generator bench (excursions, generator_settle), model bench (ideal and built energies), energy
+       bench
+   * - L3
+     - The model's vddd part was 3.45 pJ at typ against 2.68 pJ on transistors, and agree compared one
+       conversion, where vref dominates.
+     - hides a model error
+     - The model gave every MOS one gate capacitance, taken with its channel on the rail, as fixed
+       capacitors to drain and source, so switches whose channels sit at a tap read up to 45 % high.
+       A gate now has its overlap to drain and source at all times and a channel charge that follows
+       the channel's level while the device conducts. The model bench converts codes 160, 480 and 864 after a settling conversion on
+       transistors at every corner, and prints the vref and vddd errors of each beside agree. At typ
+       the vddd part is 1.484 against 1.436 pJ (+3.3 %) and the vref part within 1.4 %.
+     - model bench (agree and the per-conversion errors); tests/test_model.py
+   * - L4
+     - The generator's interlock watched the nmos lines only, with 0.25 ns of margin at slow against a
+       bootstrapped gate line that thick-oxide devices pull down. With the thick-oxide devices slow and
+       the thin-oxide fast, vhalf would short to vss.
+     - can short a tap at a crossing
+     - Each phase waits for the other phase's gate lines themselves, through a thick-oxide sense in its
+       nor. The non-overlap of the phases' switch gates is the project's row generator_non_overlap (at
+       least 1 ns) at every corner. The crossings configuration runs the generator with the thick-oxide
+       devices at the process opposite to the thin-oxide ones at the ss and ff crossings (``make
+       crossings``), where the kit's separate thick-oxide library allows it. The smallest non-overlap
+       is 2.98, 3.98 and 2.67 ns at typ, slow and fast, and 1.90 ns at ff, 1.32 V and -20 C with the
+       thick-oxide devices at ss (``signoff sim signoff/crossings/crossings.toml generator_opposed
+       --corner ff_cold_high``).
+     - generator bench (generator_non_overlap), generator_opposed in the crossings configuration
+   * - L5
+     - The comparator's input pair put only inp's fingers at the ends of its row, beside the well
+       edge, where well-proximity and diffusion-length shifts, which extraction does not model, would
+       add offset.
+     - degrades match in silicon
+     - Two dummies stand at each end of the pair's row, so both devices' fingers see the same
+       surroundings. The comparator stays DRC and LVS clean, its area is 1868.4 um2, and its decision
+       at 1 mV takes 13.7 ns at typ.
+     - ``signoff run signoff/comparator.toml`` (DRC, LVS, decide, the planted crossed gate); the offset
+       bench on the extracted comparator (match)
+   * - L6
+     - CI took 49 to 52 minutes on eight cores and about 195 CPU minutes, and the planted model fault
+       reran the model bench at three corners.
+     - blocks landings on a smaller machine
+     - The planted low way is caught by the settling bench (row settle), 43 CPU seconds over three
+       corners, the model's block decks are plain decks in benches/, and ``.ci/run`` prints the time of
+       each step. The rows' whole-ADC conversions on transistors still take most of the time, so the
+       aims of 30 minutes and 120 CPU minutes are not reached; the figures are in the note on the
+       landing check's CPU time.
+     - the time printed by ``.ci/run`` for each configuration
+   * - L7
+     - The printed DNL estimate sqrt(2^N) sigma_u is that of a conventional 1024-unit array, not of two
+       monotonic arrays of 512 units.
+     - minor
+     - The model prints sqrt(2^(N-2)) sigma_u, derived in the model where it is computed, 0.0195 LSB at
+       typ against 0.0213 LSB from the 20 draws.
+     - test_dnl_estimate_against_the_draws in tests/test_model.py
