@@ -46,3 +46,27 @@ in place of 643 s. It is not used, for two reasons:
   bench's deck at typ), vref delivered 14.47 pJ with xtrtol=7, 14.72 pJ with trtol at 1, and 14.78 pJ
   with trtol at 1 and reltol 3e-5 in place of 1e-4; vddd delivered 2.674, 2.682 and 2.684 pJ. The
   whole-ADC decks keep reltol 1e-4 and trtol 1, whose vref energy lies 0.4 % below the tighter run.
+
+A later screen ran the model bench's transistor deck at typ (the conversion deck that
+benches/model.py writes: power-up, a settling conversion at 512, then codes 160, 480 and 864), once
+for each setting, as `/usr/bin/time -v ngspice -b run.sp` on a copy whose header held the options
+below. Points are the data rows of the transient. The energies are those of the three conversions
+after the settling one, from the reference (vref) and the logic supply (vddd). The design had changed
+since the runs of the paragraph above, so their energies are not compared with these.
+
+| Options | user time | points | vref, pJ at 160, 480, 864 | vddd, pJ a conversion | end |
+|---|---|---|---|---|---|
+| reltol 1e-4, trtol 1 | 664.65 s | 34,667 | 14.361, 20.384, 14.276 | 1.4360 | ran through, codes 512, 160, 480, 864 |
+| reltol 1e-4, xtrtol=2 | 572.66 s | 28,680 | 14.314, 20.327, 14.230 | 1.4353 | ran through, the same codes |
+| reltol 1e-4, xtrtol=3 | 132.62 s to the stop | 5,879 | | | "Timestep too small" at 3.92 us, no code read |
+| reltol 1e-4, xtrtol=4 | | | | | stopped before the end, no result |
+| reltol 3e-5, trtol 1 | | | | | stopped before the end, no result |
+
+The two runs without a result were stopped during the transient, and their logs end after the
+operating point. xtrtol=2 saved 13.8 % of the user time and 17 % of the points, and lowered the vref
+energy of each conversion by 0.3 % and the vddd energy by 0.05 %. xtrtol=3 stopped before the
+settling conversion gave a code, and xtrtol=7 was not run in this screen. Without the tighter
+reference this screen gives no error of the vref energy at trtol 1. The only setting above 1 that
+ran through here, xtrtol=2, saves about 14 %. Larger settings save more where they run through
+(xtrtol=7 took the typ staircase from 1637 to 572 s), but xtrtol=3 stopped here, xtrtol=7 stopped the
+slow staircase, and xtrtol=4 has no finished run. The whole-ADC decks keep trtol at 1.
