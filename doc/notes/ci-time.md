@@ -3,9 +3,10 @@
 Every figure below is the user time of one run, measured with `/usr/bin/time -v signoff sim
 signoff/midstep_sar.toml BENCH --corner CORNER` on this machine while other work shared it, so a
 figure can move by 10 to 30 % between runs. The before column is the project at the commit before
-these changes, run from a copy. The energy bench holds two ngspice runs and the flow; its decks were
-run by hand one at a time, and its logic power step and the configurations of the drawn comparator
-and generator (DRC, LVS, extraction and their rows) were not measured.
+these changes, run from a copy. The offset bench's before column is its earlier deck of 52 servo
+cycles, run again from a copy at all three corners. The energy bench holds two ngspice runs and the
+flow; its decks were run by hand one at a time, and its logic power step and the configurations of the
+drawn comparator and generator (DRC, LVS, extraction and their rows) were not measured.
 
 | Bench | corner | before | after | where the time goes |
 |---|---|---|---|---|
@@ -14,7 +15,7 @@ and generator (DRC, LVS, extraction and their rows) were not measured.
 | energy | typ | 1551 s (four-step deck) + 1255 s (one-step deck) + 138 s (flow) | unchanged | nine whole-ADC conversions in each mode at a 2 ns step |
 | model | typ, slow, fast | 714 s (typ) | 715, 716, 807 s | now four whole-ADC conversions (545 s at typ), block runs beside them |
 | settling | typ, slow, fast | | 15, 14, 14 s | switch, integration and loop decks |
-| offset, 40 seeds | typ | 1151 s | unchanged | 52 servo cycles of the comparator at a 0.8 ns step, 29 s a seed |
+| offset, 40 seeds | typ, slow, fast | 1246, 1103, 1192 s | 790, 788, 739 s | 33 servo cycles of the comparator at a 0.8 ns step, in place of 52, 18 to 20 s a seed |
 | generator | typ, slow, fast | 58, 56, 54 s | unchanged | |
 | sampling | typ, slow, fast | 50, 50, 56 s | unchanged | |
 | loop | typ, slow, fast | 11, 8, 10 s | unchanged | |
@@ -25,41 +26,46 @@ and generator (DRC, LVS, extraction and their rows) were not measured.
 | fault sequencer_steps_swapped | | the logic bench, 28 s | unchanged | |
 | make test, clean copy | | 56 s | unchanged | build and 210 tests |
 
-The model bench before was measured at typ only; the sums take that figure for slow and fast, and
-the offset bench's typ figure for all three corners.
+The model bench before was measured at typ only, and the sums take that figure for slow and fast.
+The before sums take 1151 s, the offset bench's earlier figure at typ, for each of its three corners,
+and the after sums its three figures above.
 
 | Sum | before | after |
 |---|---|---|
-| rows of the whole ADC | 240 min | 231 min |
+| rows of the whole ADC | 240 min | 212 min |
 | planted faults | 39 min | 4 min |
 | make test | 1 min | 1 min |
-| total, without the drawn blocks' configurations and the logic power step | 280 min | 236 min |
+| total, without the drawn blocks' configurations and the logic power step | 280 min | 217 min |
 
 ## Projection
 
 On eight cores the rows' longest runs are the energy bench (its four-step deck alone takes 26 minutes
-of wall time) and the staircase at fast (21 minutes), and 231 CPU minutes spread over eight cores take
-29 minutes, so the rows take 30 to 35 minutes. The faults now add about 3 minutes where they added
-19, which puts `.ci/run` near 35 to 40 minutes, against 51 minutes 43 seconds before. On two cores
-the same work takes at least 236 / 2 = 118 minutes before the drawn blocks' configurations, which
-misses the 120-minute landing. Neither the aim of 30 minutes on eight cores nor that of 120 CPU
-minutes is reached.
+of wall time) and the staircase at fast (21 minutes), and 212 CPU minutes spread over eight cores take
+27 minutes, so the rows still take 30 to 35 minutes. The faults now add about 3 minutes where they
+added 19, which puts `.ci/run` near 35 to 40 minutes, against 51 minutes 43 seconds before. On two
+cores the same work takes at least 217 / 2 = 109 minutes before the drawn blocks' configurations,
+which leaves about 11 minutes of the 120-minute landing for those configurations and for the runs that
+do not divide evenly between two cores, so the landing is not assured. Neither the aim of 30 minutes
+on eight cores nor that of 120 CPU minutes is reached.
 
 ## What would reach them
 
-About 63 whole-ADC conversions on transistors make up about 150 of the 236 minutes (24 in the staircase,
-9 in the conversion bench, 18 in the energy bench, 12 in the model bench), at 1.5 to 3 minutes each,
-almost all of it in evaluating the kit's PSP devices. Their counts are the specification's or the
-rows' own, and the model bench needs a settling conversion, because a preset of the tanks does not
-hold at power-up (doc/notes/ci-model-bench.md). The one setting found that halves a conversion,
-xtrtol=7, stopped the slow staircase and moved the energy of a conversion by 2 %
-(doc/notes/ci-whole-adc-steps.md). The offset bench is the other large item, 58 minutes over 120
-runs. Its row's figure offset_mv is the largest offset over the five common modes of a seed, not the
-one at vref/32 alone (seed 14 of the model's runs at typ has its largest, 0.36 mV, at vref/4), so
-the bench cannot drop common modes without changing what the row measures. A shorter servo at the
-four lower common modes, starting at 8 mV from the result of the level before, would take 40 cycles
-in place of 52 and save about 13 minutes; it moves each offset within the servo's 0.25 mV
-resolution, and it has not been run.
+About 63 whole-ADC conversions on transistors make up about 150 of the 217 minutes (24 in the
+staircase, 9 in the conversion bench, 18 in the energy bench, 12 in the model bench), at 1.5 to 3
+minutes each, almost all of it in evaluating the kit's PSP devices. Their counts are the
+specification's or the rows' own, and the model bench needs a settling conversion, because a preset of
+the tanks does not hold at power-up (doc/notes/ci-model-bench.md). The one setting found that halves a
+conversion, xtrtol=7, stopped the slow staircase and moved the energy of a conversion by 2 %
+(doc/notes/ci-whole-adc-steps.md). xtrtol=2, the only larger setting that ran through in a later
+screen, saves about 14 % of a conversion. The offset bench was the other large item, 59 minutes over
+120 runs, and now takes 39. Its servo starts at a 16 mV step at vref/2 and at a 4 mV step from the
+result of the level before at the four lower common modes, 33 cycles in place of 52, and each level's
+figure moved by less than the servo's 0.25 mV resolution (the note Comparator offset servo, section
+Before and after). Its row's figure offset_mv is the largest offset over the five common modes of a
+seed, not the one at vref/32 alone (seed 14 of the model's runs at typ has its largest, 0.36 mV, at
+vref/4), so the bench cannot drop common modes without changing what the row measures, and a shorter
+clock period would remove few time points, because most of them lie at the clock edges and the
+decision.
 
 `.ci/run` now prints the wall, user and system time of `make test` and of each configuration's
 `signoff run`, so the landing's own log gives these figures.
