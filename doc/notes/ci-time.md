@@ -62,8 +62,8 @@ screen, saves about 14 % of a conversion. The offset bench was the other large i
 result of the level before at the four lower common modes, 33 cycles in place of 52, and each level's
 figure moved by less than the servo's 0.25 mV resolution (the note Comparator offset servo, section
 Before and after). Its row's figure offset_mv is the largest offset over the five common modes of a
-seed, not the one at vref/32 alone (seed 14 of the model's runs at typ has its largest, 0.36 mV, at
-vref/4), so the bench cannot drop common modes without changing what the row measures, and a shorter
+seed, not the one at vref/32 alone (seed 14 at typ has its largest, 1.37 mV, at vref/4 and 0.88 mV at
+vref/32), so the bench cannot drop common modes without changing what the row measures, and a shorter
 clock period would remove few time points, because most of them lie at the clock edges and the
 decision.
 

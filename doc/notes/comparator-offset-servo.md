@@ -66,3 +66,8 @@ in magnitude than the -0.359 mV at vref/4 and vref/8 by about 6 uV. Its magnitud
 The sigmas are those that signoff printed for the row. With this deck the offset at vref/2 lay at most 4.62 mV
 from the 1 mV start, and a seed's offset changed by at most 1.00 mV between adjacent levels (both at
 fast), close to the earlier deck's figures.
+
+The model bench runs the same servo for seeds 11 to 14. With this deck, `/usr/bin/time -v signoff sim
+signoff/midstep_sar.toml model --corner typ` gave their five figures as in the 40-seed run at typ,
+offset_shift_sigma_mv = 0.2955 and offset_shift_worst_mv = 0.7363, 60.61 dB for the row resolve and
+0.94 % for the row agree, in 740 s of user time.
