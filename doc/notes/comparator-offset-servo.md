@@ -22,11 +22,12 @@ reset, 33 cycles in all.
 A trip point beyond a level's range makes every step of that level go one way. Every reversed step
 shortens the level's travel by twice the resolution, so the deck compares the travel with the range,
 and where it lies within 1.5 times the resolution of it, the deck prints "servo range exceeded" and
-stops without offset_mv. The sample then has no figure and the row is not met. A trip point in the
+stops without offset_mv. The sample then has no figure, and signoff reports the row as not
+measured and exits with an error. A trip point in the
 last 0.25 mV of the range is reported the same way. `signoff sim signoff/midstep_sar.toml offset
 --corner typ --samples 2 --at top_halvings=1`, which narrows the first level to 1 mV, stopped seed 1
 (offset -1.11 mV) at vref/2 with a travel of 1.000 mV, and printed "1 of 2 runs gave no value" for
-the row, while seed 2 (1.63 mV, within the range) gave its figure.
+the row with exit status 1, while seed 2 (1.63 mV, within the range) gave its figure.
 
 The ranges come from the 40 seeds of the earlier deck at each corner. There the offset at vref/2 lay
 at most 4.69 mV from the 1 mV start (at fast), against 32 mV, and the offset of a seed changed
