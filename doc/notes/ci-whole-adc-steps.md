@@ -70,3 +70,11 @@ reference this screen gives no error of the vref energy at trtol 1. The only set
 ran through here, xtrtol=2, saves about 14 %. Larger settings save more where they run through
 (xtrtol=7 took the typ staircase from 1637 to 572 s), but xtrtol=3 stopped here, xtrtol=7 stopped the
 slow staircase, and xtrtol=4 has no finished run. The whole-ADC decks keep trtol at 1.
+
+## Linear solver
+
+ngspice 45 here uses Sparse 1.3 unless a deck asks for KLU. The energy bench's four-step deck at slow,
+cut to 17 us (power-up and the first conversion) and run by hand with `rusage all`, took 453.7 s of
+analysis with Sparse (387.9 s of it loading the devices, 28.7 s factoring) and 436.3 s with `.option
+klu` (375.4 and 20.8 s), with the same counts of points and iterations. The devices' load is the cost,
+so the solver is left at its default.

@@ -4,7 +4,7 @@ With the default maximum step equal to the print step (10 ns), no trip point was
 
 The cost is about 0.3 s of CPU a clock cycle, so the bench first ramped the differential input across a narrow window at each common mode, centred on the result of the level before. With the single-stage comparator the offset moved by more than the 6 mV half-width between adjacent levels, so at vref/16 and below 2 of 8 seeds at typ and 7 of 8 at fast gave no trip point, and a failed measure left those figures empty.
 
-The bench now finds each trip point with a servo in one transient. A 2 ns strobe near the end of every evaluation phase moves the differential input one step towards the trip point, down when outp is high and up when outn is high. At each common mode the step halves from 64 mV to 0.25 mV over nine cycles and stays at 0.25 mV for a tenth, so any trip point within 128 mV of the starting point is reached, and the input of the last cycle and the input it leaves behind lie on either side of it. Their mean is the figure, within 0.13 mV. Each level starts from the result of the one before, and no measure can fail because the figures are read at fixed times. Two cycles at vref/2 and 1 mV come first for decide_ns. The clock period is 100 ns with 30 ns of reset, and a run of 52 cycles takes about 15 s of CPU at typ and 17 s at the slow corner.
+The bench now finds each trip point with a servo in one transient. A 2 ns strobe near the end of every evaluation phase moves the differential input one step towards the trip point, down when outp is high and up when outn is high. The step halves to 0.25 mV and stays there for one more cycle, so the input of the last cycle and the input it leaves behind lie on either side of the trip point. Their mean is the figure, within 0.13 mV. Each level starts from the result of the one before, and no measure can fail because the figures are read at fixed times. The servo first ran ten cycles a level from 64 mV (52 cycles a seed with two for decide_ns). It now starts from 16 mV at vref/2 and from 4 mV at the four lower levels, 33 cycles a seed with one for decide_ns, and a level whose travel reaches its range prints no figure; the note on the offset servo gives the ranges and the runs. The clock period is 100 ns with 30 ns of reset.
 
 With 40 seeds at typ (run `signoff sim signoff/midstep_sar.toml offset --corner typ`), seeds 36 and 38
 still stopped with a timestep too small at node vdda, at 139 ns and 239 ns, both 9 ns after a clock
