@@ -163,13 +163,6 @@ class Runner:
         self.running = {}
 
 
-LAG_LEVELS = [0.1, 0.3, 0.5, 0.7, 0.9]
-OFFSET_DIVIDERS = [2, 4, 8, 16, 32]
-SNDR_SEEDS = range(1, 21)
-DNL_DRAWS = 100
-TABLE_CODES = list(range(16, 1024, 32))
-
-
 def switch_names():
     """Figures of the switch deck, one a way of a bottom switch."""
     names = []
@@ -240,8 +233,6 @@ def records(params, folder, offset_sets):
     power = spectrum_dbfs(worst_codes, 2 ** model.BITS)
     write_table(folder / "spectrum_long.txt", "bin frequency_hz dbfs, 65536 points, worst draw, model",
                 [(index, index * 125e3 / worst_codes.size, value) for index, value in enumerate(power)])
-
-
 
 
 def settling(runner, header, netlist, vref):
@@ -319,7 +310,7 @@ def run(runner, folder, long_records, corner):
                                                     {"divider": divider}))
     runner.add("idle", plain_deck(BENCHES / "model_idle.sp", header, netlist))
     runner.add("taps", plain_deck(BENCHES / "model_taps.sp", header, netlist))
-    # the lags need no finer step than 5 ns (doc/notes/ci-model-bench.md)
+    # the lags need no finer step than 5 ns (note "Run time of the model bench")
     runner.add("sampling", plain_deck(BENCHES / "sampling.sp", header, netlist, step="5n",
                                       control=[".control", "set num_threads=1", "run", "quit", ".endc", ".end"]))
     for seed in OFFSET_SEEDS:

@@ -24,7 +24,7 @@ vinn inn_s 0 pwl(0 0 0.2u {vref/2-(64+0.5-512)*lsb/2}
 + 47u {vref/2-(704+0.5-512)*lsb/2} 47.01u {vref/2-(832+0.5-512)*lsb/2}
 + 55u {vref/2-(832+0.5-512)*lsb/2} 55.01u {vref/2-(960+0.5-512)*lsb/2})
 
-* between conversions a 5 ns step gives the figures of a 1 ns one (doc/notes/ci-whole-adc-steps.md)
+* between conversions a 5 ns step gives the figures of a 1 ns one (note "Time steps of the whole-ADC decks")
 .tran 5n 65.2u
 
 .control

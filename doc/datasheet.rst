@@ -153,58 +153,58 @@ the sign-off command reports as met on the schematic.
      - staircase
    * - finish in time, eoc before the next sample
      - at least 1 us
-     - 4.47
+     - 4.46
      - 3.45
      - 4.87
      - schematic
      - staircase
-   * - save energy, four-step against one-step
+   * - save energy, four-step against one-step, on the specification's count
      - at least 15 %
-     - 22.42
+     - 22.43
      -
      -
      - schematic
      - energy
    * - save energy, stretch
      - at least 25 %
-     - 22.42, missed
+     - 22.43, missed
      -
      -
      - schematic
      - energy
    * - sip power at 125 kS/s
      - at most 10 uW
-     - 6.84
+     - 4.77
      -
      -
      - schematic
      - energy
    * - match, offset sigma over 40 seeds
      - at most 6 mV
-     - 2.32
-     - 2.11
-     - 3.10
+     - 2.23
+     - 2.04
+     - 2.88
      - extracted comparator
      - offset
    * - resolve, SNDR at -0.5 dBFS near Nyquist
      - at least 56 dB
      - 60.61
-     - 60.71
-     - 59.66
+     - 60.68
+     - 59.80
      - model
      - model
    * - resolve, stretch
      - at least 58 dB
      - 60.61
-     - 60.71
-     - 59.66
+     - 60.68
+     - 59.80
      - model
      - model
-   * - agree, model against transistors
+   * - agree, model against transistors, worst of three conversions
      - at most 15 %
-     - 4.46
-     - 1.24
-     - 6.09
+     - 0.94
+     - 4.95
+     - 0.92
      - model and schematic
      - model
    * - function, one conversion, typ alone and every corner
@@ -216,9 +216,9 @@ the sign-off command reports as met on the schematic.
      - conversion
    * - generator settle from empty tanks
      - at most 1 %
-     - 0.271
-     - 0.343
-     - 0.173
+     - 0.359
+     - 0.429
+     - 0.122
      - extracted generator
      - generator
    * - logic bench failures, logic reset unknown outputs
@@ -230,15 +230,16 @@ the sign-off command reports as met on the schematic.
      - logic
    * - flow routed, setup slack at slow, hold slack at fast
      - at most 0, at least 0 ns, at least 0 ns
-     - 0, 0, 0.110
+     - 0, 0.131, 0.080
      -
      -
      - routed netlist
      - flow
 
 The rows of the logic and the flow stand at one corner, because their benches simulate no transistor
-corner. The project's own rows (code before eoc, co-simulation order, device voltages and pulses of the
-routed netlist) are in the README and in the sections below.
+corner. The project's own rows (code before eoc, co-simulation order, settling residue, device voltages,
+the generator's non-overlap and pulses of the routed netlist) are in the README and in the sections
+below.
 
 The typical corner is tt, 1.2 V and 27 C; slow is ss, 1.08 V and -20 C; fast is ff, 1.32 V and 85 C,
 each with the kit's matching resistor and capacitor corners, and vref at 1.0 V. Unless its line says
@@ -291,7 +292,7 @@ otherwise, a figure was printed by ``signoff run signoff/midstep_sar.toml``, wit
      - conversion
    * - End-of-conversion margin before the next sample
      -
-     - 4.47
+     - 4.46
      - 3.45
      - 4.87
      - us
@@ -333,16 +334,16 @@ otherwise, a figure was printed by ``signoff run signoff/midstep_sar.toml``, wit
      - loop
    * - Comparator offset sigma
      - 40 seeds, largest of five common modes a seed
-     - 2.32
-     - 2.11
-     - 3.10
+     - 2.23
+     - 2.04
+     - 2.88
      - mV
      - offset
    * - Comparator decision time
      - vref/2 common mode, 1 mV, over 40 seeds
-     - 12.4 to 14.8
-     - 18.1 to 20.8
-     - 8.7 to 10.4
+     - 12.8 to 15.1
+     - 18.8 to 21.1
+     - 8.8 to 10.4
      - ns
      - offset
    * - Input way lag
@@ -361,16 +362,16 @@ otherwise, a figure was printed by ``signoff run signoff/midstep_sar.toml``, wit
      - sampling
    * - Generator tap error at the end of a conversion
      - from empty tanks, worst tap, last of four
-     - 0.271
-     - 0.343
-     - 0.173
+     - 0.359
+     - 0.429
+     - 0.122
      - %
      - generator
    * - Generator tap error before the next sample
      - 4.5 us idle
-     - 0.24
      - 0.34
-     - 2.39
+     - 0.43
+     - 1.44
      - %
      - generator
 
@@ -388,27 +389,27 @@ is:
      - vref/16
      - vref/32
    * - typ
-     - 2.01
-     - 2.02
-     - 2.04
-     - 2.10
-     - 2.25
-   * - slow
-     - 1.98
-     - 1.99
+     - 1.96
      - 1.97
-     - 1.99
-     - 2.04
+     - 1.98
+     - 2.06
+     - 2.17
+   * - slow
+     - 1.91
+     - 1.93
+     - 1.94
+     - 1.94
+     - 1.97
    * - fast
-     - 2.19
-     - 2.20
-     - 2.29
-     - 2.61
-     - 3.05
+     - 2.15
+     - 2.17
+     - 2.24
+     - 2.48
+     - 2.84
 
 The offsets are in mV. With no mismatch (``signoff sim signoff/midstep_sar.toml offset --corner typ,fast
---samples 0``) the drawn comparator has 0.05 to 0.33 mV of
-offset at typ and 0.22 to 0.47 mV at fast over the five common modes.
+--samples 0``, on commit fb0af95) the drawn comparator has 0.10 to 0.32 mV of offset at typ and 0.38 to
+0.40 mV at fast over the five common modes.
 
 At fast, code 512 converts to 513, here and in the mid-scale bench of the crossings, and four of the
 eight staircase levels (64, 192, 320 and 576) read one code high, so the code error at fast is 1 LSB in
@@ -424,14 +425,17 @@ it. The end-of-conversion margin at slow keeps more than 3 us.
 Energy and power
 ----------------
 
-Energy per conversion in four-step mode, over the same eight levels in both modes with the tanks at
-their working levels, integrated at the bench sources over whole sample periods. The typ column is from
-``signoff run signoff/midstep_sar.toml``, and slow and fast from ``signoff sim signoff/midstep_sar.toml
-energy --corner slow,fast``, which no row uses outside typ. The logic parts are OpenSTA report_power
-estimates of the routed netlist with its extracted parasitics, which the energy bench routes itself
-through the flow of the Control logic section. They take the activity of a gate-level run at the bit
-timing measured in the four-step run and the kit's typical Liberty at every corner, because the kit
-gives the control logic no Liberty at the transistor corners here.
+Energy per conversion over the same eight levels in both modes, with the tanks at their working levels,
+integrated at the bench sources over whole sample periods. The saving counts what the specification
+counts: vref and the whole vddd rail, which holds the bottom-switch and generator drivers and every
+instance of the routed control logic with its leakage. The typ column is from ``signoff run
+signoff/midstep_sar.toml`` in the clean-clone run of the README, and slow and fast from ``signoff sim
+signoff/midstep_sar.toml energy --corner slow`` and ``--corner fast`` on commit 290e75a, which no row
+uses outside typ. The logic parts are OpenSTA report_power estimates of the routed netlist with its
+extracted parasitics, which the energy bench routes itself through the flow of the Control logic
+section. They take the activity of a gate-level run at the bit timing measured in the four-step run of
+the same corner and the kit's typical Liberty at every corner, because the kit gives the control logic
+no Liberty at the transistor corners here.
 
 .. list-table::
    :header-rows: 1
@@ -441,80 +445,120 @@ gives the control logic no Liberty at the transistor corners here.
      - slow
      - fast
      - Unit
-   * - vref
-     - 16.56
-     - 18.31
-     - 15.76
+   * - vref, four-step
+     - 16.19
+     - 18.35
+     - 15.31
      - pJ
-   * - vddd transistors (bottom-switch and generator drivers)
-     - 2.68
-     - 2.12
-     - 4.47
+   * - vddd transistors (bottom-switch and generator drivers), four-step
+     - 1.44
+     - 1.10
+     - 3.04
      - pJ
-   * - sequencer instances
-     - 2.66
-     - 2.66
-     - 2.66
+   * - control logic, four-step
+     - 11.69
+     - 11.68
+     - 11.69
      - pJ
-   * - counted for the saving, four-step
-     - 21.91
-     - 23.09
-     - 22.89
+   * - counted, four-step
+     - 29.32
+     - 31.13
+     - 30.04
      - pJ
-   * - counted for the saving, one-step
-     - 28.24
-     - 30.70
-     - 27.53
+   * - vref, one-step
+     - 27.13
+     - 29.70
+     - 25.31
+     - pJ
+   * - vddd transistors, one-step
+     - 0.20
+     - 0.13
+     - 1.33
+     - pJ
+   * - control logic, one-step
+     - 10.46
+     - 10.45
+     - 10.46
+     - pJ
+   * - counted, one-step
+     - 37.79
+     - 40.29
+     - 37.10
      - pJ
    * - saving
-     - 22.42
-     - 24.78
-     - 16.85
+     - 22.43
+     - 22.74
+     - 19.02
      - %
-   * - vdda (comparator, ready detector, delay line, sampling switch)
+   * - vdda (comparator, ready detector, delay line, sampling switch), four-step
      - 8.82
      - 5.78
      - 18.12
      - pJ
-   * - SAR register instances, with the clock trees and buffers of its inputs
-     - 23.43
-     - 23.41
-     - 23.44
-     - pJ
-   * - logic leakage
-     - 0.57
-     - 0.57
-     - 0.57
-     - pJ
    * - total, four-step
-     - 54.72
-     - 52.85
-     - 65.01
+     - 38.14
+     - 36.91
+     - 48.16
      - pJ
    * - total power at 125 kS/s
-     - 6.84
-     - 6.61
-     - 8.13
+     - 4.77
+     - 4.61
+     - 6.02
      - uW
 
-The SAR register is clocked only at its own decisions (Control logic). Its figure was 27.59 pJ with
-every flip-flop clocked by every edge of ready or quarter, and 11.58 pJ after the change, both from the
-synthesised netlist, which leaves the nets that the ports drive without a driver. In the routed block
-the clock trees on ready and quarter take 7.1 pJ, the root buffers of the nine decision clocks 1.3 pJ,
-the placement buffers 2.3 pJ and the input buffers 0.6 pJ, and the register's own cells with their
-wiring 11.8 pJ. The routed sequencers draw 2.66 pJ against 1.90 pJ synthesised, which takes the saving
-at typ from 24.39 % to 22.42 %. It meets the row of 15 % and misses the stretch goal of 25 %. On the
-schematic generator with estimated parasitics it was 28.99 %. The drawn generator's control wiring, its
-flying plates and its thick-oxide bootstraps raise the four-step vddd and vref parts, which the pending
-list records.
+The energy bench prints each part and the control logic's split by cell class (Energy of the control
+logic). At every corner the logic draws 11.68 to 11.69 pJ in four-step and 10.45 to 10.46 pJ in
+one-step mode, 40 % and 28 % of the counted figures at typ.
+
+Earlier releases of this datasheet gave a saving of 22.42 % at typ, counted over vref, the vddd
+transistors and the sequencer instances alone. That count left out the SAR register, which shares the
+sequencers' supply, and on the specification's count the same design saved 11.9 % (45.90 against
+52.09 pJ, with 23.43 pJ in the register's clock trees, enable latches, flip-flops and buffers). The
+control logic has since been cut from 26.66 to 11.69 pJ in four-step mode (Control logic), and the step
+generator was resized and its restore schedule changed for energy, which took its four-step vref and
+vddd transistor parts from 19.24 to 17.63 pJ at typ while its area grew from 0.181 to 0.2436 mm2. With
+ideal taps the model gives 14.97 pJ for those two parts at typ (Model of errors, noise and energy), so
+the generator as built costs 2.66 pJ. A sweep of its tank and flying capacitances on the model found
+at best 0.10 pJ less at 41 % more area (0.342 mm2), so the stretch goal of 25 % stays missed with the
+three attempts recorded on the pending list.
+
+The generator bench runs the extracted generator with the five stepped capacitors of one side, each
+stepped in its own bit cycle, for four conversions from empty tanks. Over its last conversion it drew
+21.78, 25.25 and 19.97 pJ from vref and 1.34, 1.03 and 2.25 pJ from vddd at typ, slow and fast, a bench
+figure without a row. It prints each tap's largest excursion from its level during the conversions
+beside generator_settle:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tap
+     - typ
+     - slow
+     - fast
+     - Unit
+   * - v3q, largest excursion during a conversion
+     - +8.8
+     - +8.8
+     - +8.8
+     - %
+   * - vhalf
+     - +15.7
+     - +9.6
+     - +17.3
+     - %
+   * - v1q
+     - +23.6
+     - +27.0
+     - +22.9
+     - %
 
 At fast the vdda part is about twice the typical one. Per-device currents of a conversion run at fast and
 at typ show that most of the difference flows during the conversion, as through current of the delay
 line's long-channel tap and clock inverters on their slow ramps and as the comparator's larger bias
 current, while the idle current from vdda is about 0.22 uA. The delay line is left as it is, because it
-sets the loop's timing. The idle current from vddd came from forty weak 0.15 by 0.5 um pull-downs of the
-bottom-switch drivers, each leaking 5.5 nA at ff and 85 C. Each is now a short switching device above an
-always-on one, which leaks a tenth of that at the same strength.
+sets the loop's timing. The vddd transistor part also rises at fast in both modes (3.04 and 1.33 pJ
+against 1.44 and 0.20 pJ at typ), which takes the saving there to 19.02 %; its split by device at fast
+was not run.
 
 The generator's tap error before the next sample at fast comes from the leakage of the vhalf way's NMOS
 devices at 85 C. It sets only how much charge the first steps of the next conversion draw from vref; the
@@ -803,9 +847,9 @@ no other bench's results.
      - 0.122
    * - top-plate parasitic (fF)
      - device loads of the extracted comparator and the schematic switches
-     - 434
+     - 431
+     - 429
      - 432
-     - 435
    * - integration time (ns)
      - transient of the extracted comparator
      - 12.8
@@ -823,14 +867,14 @@ no other bench's results.
      - 14.4
    * - offset shift over common mode, sigma and worst of 4 seeds (mV)
      - offset deck of the extracted comparator
-     - 0.24, 0.79
-     - 0.13, 0.37
-     - 0.64, 2.24
+     - 0.30, 0.74
+     - 0.16, 0.47
+     - 0.68, 1.46
    * - input way lag at 0.1 and 0.9 V (ns)
      - sampling deck, schematic
-     - 62.9, 67.3
+     - 62.9, 67.2
      - 71.9, 81.5
-     - 56.5, 59.8
+     - 56.5, 59.7
    * - bit cycle, shortest quarter, D (ns)
      - loop deck, extracted comparator
      - 203, 47.6, 93.4
@@ -838,13 +882,13 @@ no other bench's results.
      - 162, 37.9, 75.7
    * - b256 low way and worst way time constant (ns)
      - way resistance from a switch deck (schematic) times the series capacitance
-     - 3.29, 6.64
-     - 4.32, 20.1
-     - 3.00, 4.53
+     - 3.29, 13.1
+     - 4.32, 20.2
+     - 3.00, 8.95
    * - worst settling residue at a decision (uV)
-     - model
+     - model, each step decaying with the way that takes over from it
      - 0.20
-     - 2.93
+     - 0.15
      - 0.46
 
 ngspice has no periodic noise analysis, so the comparator noise is an estimate. The input pair's drains
@@ -875,8 +919,8 @@ printed beside it.
      - Row
    * - SNDR, lowest of 20 draws (mean), model (dB)
      - 60.61 (60.70)
-     - 60.71 (60.79)
-     - 59.66 (59.93)
+     - 60.68 (60.76)
+     - 59.80 (59.93)
      - resolve, at least 56; stretch 58
    * - DNL sigma, worst code over 100 draws (LSB)
      - 0.021
@@ -884,30 +928,96 @@ printed beside it.
      - 0.021
      -
    * - model four-step energy, generator as built, vref + vddd (pJ)
-     - 18.18 (14.70 + 3.48)
-     - 18.63 (15.93 + 2.70)
-     - 19.69 (14.16 + 5.52)
+     - 17.68 (16.20 + 1.48)
+     - 18.81 (17.65 + 1.16)
+     - 18.38 (15.43 + 2.95)
      -
    * - model four-step energy, ideal taps (pJ)
-     - 13.15
-     - 14.13
-     - 14.04
+     - 14.97 (14.47 + 0.50)
+     - 16.18 (15.82 + 0.36)
+     - 15.56 (13.80 + 1.76)
      -
    * - model one-step energy (pJ)
-     - 25.57
-     - 27.86
-     - 25.13
+     - 27.48
+     - 29.98
+     - 26.77
      -
-   * - transistors, four-step, code 160, vref + vddd (pJ)
-     - 17.41 (14.72 + 2.68)
-     - 18.40 (16.28 + 2.12)
-     - 18.56 (14.09 + 4.47)
-     -
-   * - model against transistors (%)
-     - 4.46
-     - 1.24
-     - 6.09
+   * - model against transistors, worst of three conversions (%)
+     - 0.94
+     - 4.95
+     - 0.92
      - agree, at most 15
+
+The model's energies above are over the staircase's codes. Each of the three conversions on
+transistors, with the model's error of each supply:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - vref, transistors and model (pJ)
+     - vref error
+     - vddd, transistors and model (pJ)
+     - vddd error
+     - total error
+   * - typ, 160
+     - 14.36, 14.32
+     - -0.29 %
+     - 1.436, 1.484
+     - +3.32 %
+     - +0.04 %
+   * - typ, 480
+     - 20.38, 20.20
+     - -0.90 %
+     - 1.436, 1.484
+     - +3.32 %
+     - -0.62 %
+   * - typ, 864
+     - 14.28, 14.08
+     - -1.37 %
+     - 1.436, 1.484
+     - +3.31 %
+     - -0.94 %
+   * - slow, 160
+     - 16.32, 15.58
+     - -4.55 %
+     - 1.100, 1.162
+     - +5.67 %
+     - -3.90 %
+   * - slow, 480
+     - 22.96, 22.04
+     - -3.97 %
+     - 1.100, 1.162
+     - +5.65 %
+     - -3.53 %
+   * - slow, 864
+     - 16.24, 15.32
+     - -5.67 %
+     - 1.100, 1.162
+     - +5.66 %
+     - -4.95 %
+   * - fast, 161
+     - 13.65, 13.74
+     - +0.64 %
+     - 3.042, 2.950
+     - -3.02 %
+     - -0.03 %
+   * - fast, 480
+     - 19.08, 19.04
+     - -0.21 %
+     - 3.042, 2.950
+     - -3.02 %
+     - -0.59 %
+   * - fast, 864
+     - 13.59, 13.53
+     - -0.46 %
+     - 3.042, 2.950
+     - -3.02 %
+     - -0.92 %
+
+At fast the conversion of the level of code 160 reads 161, the 1 LSB of the conversion bench's code 512
+at fast. The model's vref part lies 4 to 6 % low at slow, which sets agree there, and the cause is not
+analysed.
 
 The figures of this section were printed by the model bench in ``signoff run
 signoff/midstep_sar.toml``. The model prints sqrt(2^(N-2)) sigma_u/Cu as its estimate of the worst DNL
@@ -1195,13 +1305,13 @@ are also measured by the project's own ``midstep/kit_rules.py`` in those runs.
      - Wide-line space violations
    * - comparator
      - 1868 um2
-     - decision at 1 mV and vref/32, 13.7 / 19.7 / 10.0 ns (at most 30 ns)
+     - decision at 1 mV and vref/32, 13.7 / 19.7 / 10.1 ns (at most 30 ns)
      - 7.7 um
      - 0
    * - step_generator
-     - 0.181 mm2
-     - worst tap error with the tanks preset 2% low, 0.271 / 0.343 / 0.173 % (at most 1 %)
-     - 3.6 um
+     - 0.2436 mm2
+     - worst tap error with the tanks preset 2% low, 0.359 / 0.429 / 0.122 % (at most 1 %)
+     - 3.1 um
      - 0
 
 The comparator's input pair is a common centroid of 1.5 um fingers on one diffusion, with two dummies at
@@ -1297,8 +1407,11 @@ minutes of simulation on one thread.
 Open items
 ----------
 
-Every part of the specification is built. The stretch goal of a 25 % saving is missed (22.42 % at typ),
-and stands in ``signoff/pending`` with its figure. The clear of the control logic as hold falls is not
-timed by OpenSTA and is checked only by the gate-level run. No bench on transistors checks that ready
-never rises while run is low. The cause of the model's vddd energy lying above the transistors' is not
-found.
+Every part of the specification is built. The stretch goal of a 25 % saving is missed (22.43 % at typ
+on the specification's count) and stands in ``signoff/pending`` with its figure and three recorded
+attempts. The landing check misses its aims of 30 minutes on eight cores and 120 CPU minutes (32 min
+34 s and 209 CPU minutes on a clean clone), which the same list records. The clear of the control logic
+as hold falls is not timed by OpenSTA and is checked only by the gate-level run. No bench on transistors
+checks that ready never rises while run is low. The model's vref energy lies 4 to 6 % below the
+transistors' at slow, and the cause is not analysed. The offset bench's check of its servo range has no
+test of its own and was run once with a servo cut short.

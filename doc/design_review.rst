@@ -367,8 +367,9 @@ unless the line says otherwise.
        netlist with its leakage, in both modes over the same eight levels, and prints each part and
        the logic's split by cell class. The control logic lost its clock trees, enable latches and
        unneeded buffers (findings 22 to 26), from 26.66 to 11.69 pJ in four-step mode.
-     - the energy bench (save_energy, save_energy_stretch, sip_power); the saving was 22.43 % at typ in
-       the clean-clone run of ``.ci/run`` on commit 9bd2ec8
+     - the energy bench (save_energy, save_energy_stretch, sip_power); the saving was 22.43 % at typ
+       (29.32 against 37.79 pJ) in the clean-clone run of ``.ci/run`` on commit fb0af95, and 22.74 and
+       19.02 % at slow and fast (``signoff sim ... energy --corner slow`` and ``--corner fast``)
    * - L2
      - The generator gave away about 5 pJ of what ideal taps save, and generator_settle, which reads
        the taps at the end of a conversion, could not see the taps move by 9 to 11 % (v3q, vhalf) and
@@ -423,14 +424,15 @@ unless the line says otherwise.
      - blocks landings on a smaller machine
      - The planted low way is caught by the settling bench (row settle), 43 CPU seconds over three
        corners, the model's block decks are plain decks in benches/, and ``.ci/run`` prints the time of
-       each step. The rows' whole-ADC conversions on transistors still take most of the time, so the
-       aims of 30 minutes and 120 CPU minutes are not reached; the figures are in the note on the
-       landing check's CPU time.
+       each step. The offset bench's servo takes 33 cycles a seed in place of 52. The rows' whole-ADC
+       conversions on transistors still take most of the time, so the aims of 30 minutes and 120 CPU
+       minutes are not reached: the clean-clone run of ``.ci/run`` on commit fb0af95 took 32 min 34 s
+       on eight cores and 209 CPU minutes, and the pending list records both.
      - the time printed by ``.ci/run`` for each configuration
    * - L7
      - The printed DNL estimate sqrt(2^N) sigma_u is that of a conventional 1024-unit array, not of two
        monotonic arrays of 512 units.
      - minor
      - The model prints sqrt(2^(N-2)) sigma_u, derived in the model where it is computed, 0.0195 LSB at
-       typ against 0.0213 LSB from the 20 draws.
+       typ against 0.0213 LSB over 100 draws of both arrays in the model bench.
      - test_dnl_estimate_against_the_draws in tests/test_model.py

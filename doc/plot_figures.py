@@ -96,8 +96,9 @@ def generator(run):
 
 def energy_split(run):
     text = run_file(run, "energy", "typ", "command.log").read_text()
-    parts = {"vref": "vref_{mode}_pj", "vddd": "vddd_{mode}_pj",
-             "sequencers": "logic_sequencer_{mode}_pj"}
+    parts = {"vref": "vref_{mode}_pj", "vddd transistors": "vddd_{mode}_pj",
+             "sequencers": "logic_sequencer_{mode}_pj", "SAR register": "logic_register_{mode}_pj",
+             "logic leakage": "logic_leakage_{mode}_pj"}
     values = {}
     for mode in ("four", "one"):
         for part, name in parts.items():
@@ -106,19 +107,19 @@ def energy_split(run):
             if not match:
                 sys.exit(f"plot_figures: no {name} in the energy run")
             values[mode, part] = float(match.group(1))
-    figure, axis = plt.subplots(figsize=(5.5, 3.0), dpi=110)
+    figure, axis = plt.subplots(figsize=(7.0, 3.0), dpi=110)
     for index, mode in enumerate(("four", "one")):
         bottom = 0.0
-        for part, colour in zip(parts, ("tab:blue", "tab:orange", "tab:green")):
+        for part, colour in zip(parts, ("tab:blue", "tab:orange", "tab:green", "tab:purple", "tab:gray")):
             value = values[mode, part]
             axis.barh(index, value, left=bottom, color=colour, label=part if index == 0 else None)
             bottom += value
         axis.text(bottom + 0.3, index, f"{bottom:.1f} pJ", va="center", fontsize=8)
-    axis.set_xlim(0, 1.2 * max(sum(values[mode, part] for part in parts) for mode in ("four", "one")))
+    axis.set_xlim(0, 1.25 * max(sum(values[mode, part] for part in parts) for mode in ("four", "one")))
     axis.set_yticks([0, 1], ["four-step", "one-step"])
     axis.set_xlabel("energy per conversion counted for the saving (pJ)")
     axis.set_title("Energy per conversion at typ, eight levels")
-    axis.legend(fontsize=8, loc="lower right")
+    axis.legend(fontsize=8, loc="center left", bbox_to_anchor=(1.0, 0.5))
     finish(figure, "energy.png")
 
 

@@ -41,78 +41,95 @@ Rows of the specification, four-step mode:
 | function_typical, code error of one conversion | at most 2 LSB | conversion | 0 LSB | | |
 | function, code error of one conversion | at most 2 LSB | conversion | 0 LSB | 0 LSB | 1 LSB |
 | convert, staircase error from the endpoint line | at most 2 LSB | staircase | 0 LSB | 0 LSB | 0.571 LSB |
-| finish_in_time, end-of-conversion margin | at least 1 us | staircase | 4.47 us | 3.45 us | 4.87 us |
-| save_energy, saving against one-step | at least 15 % | energy | 22.42 % | | |
-| save_energy_stretch | at least 25 % | energy | 22.42 % (missed) | | |
-| sip_power, total power at 125 kS/s | at most 10 uW | energy | 6.84 uW | | |
-| match, comparator offset sigma, 40 seeds, extracted comparator | at most 6 mV | offset | 2.32 mV | 2.11 mV | 3.10 mV |
-| generator_settle, worst tap error from empty tanks, extracted generator | at most 1 % | generator | 0.271 % | 0.343 % | 0.173 % |
-| resolve, SNDR at -0.5 dBFS near Nyquist, lowest of 20 mismatch draws, model | at least 56 dB | model | 60.61 dB | 60.71 dB | 59.66 dB |
-| resolve_stretch | at least 58 dB | model | 60.61 dB | 60.71 dB | 59.66 dB |
-| agree, model's four-step energy against the transistors at the same corner | at most 15 % | model | 4.46 % | 1.24 % | 6.09 % |
-| logic_bench, failures of the self-checking logic bench, from `signoff sim signoff/midstep_sar.toml logic` | at most 0 | logic | 0 | | |
-| logic_reset, outputs unknown after reset in Icarus, from the same run | at most 0 | logic | 0 | | |
-| flow_routed, router, DRC and antenna violations of the routed control logic, from `signoff sim signoff/midstep_sar.toml flow` | at most 0 | flow | 0 | | |
-| flow_setup, worst setup slack at the slow Liberty with a 5 % derate, same run | at least 0 | flow | 0 ns | | |
-| flow_hold, worst hold slack at the fast Liberty with a 5 % derate, same run | at least 0 | flow | 0.110 ns | | |
+| finish_in_time, end-of-conversion margin | at least 1 us | staircase | 4.46 us | 3.45 us | 4.87 us |
+| save_energy, saving against one-step on the specification's count | at least 15 % | energy | 22.43 % | | |
+| save_energy_stretch | at least 25 % | energy | 22.43 % (missed) | | |
+| sip_power, total power at 125 kS/s | at most 10 uW | energy | 4.77 uW | | |
+| match, comparator offset sigma, 40 seeds, extracted comparator | at most 6 mV | offset | 2.23 mV | 2.04 mV | 2.88 mV |
+| generator_settle, worst tap error from empty tanks, extracted generator | at most 1 % | generator | 0.359 % | 0.429 % | 0.122 % |
+| resolve, SNDR at -0.5 dBFS near Nyquist, lowest of 20 mismatch draws, model | at least 56 dB | model | 60.61 dB | 60.68 dB | 59.80 dB |
+| resolve_stretch | at least 58 dB | model | 60.61 dB | 60.68 dB | 59.80 dB |
+| agree, model's four-step energy against the transistors, worst of three conversions | at most 15 % | model | 0.94 % | 4.95 % | 0.92 % |
+| logic_bench, failures of the self-checking logic bench | at most 0 | logic | 0 | | |
+| logic_reset, outputs unknown after reset in Icarus | at most 0 | logic | 0 | | |
+| flow_routed, router, DRC and antenna violations of the routed control logic | at most 0 | flow | 0 | | |
+| flow_setup, worst setup slack at the slow Liberty with a 5 % derate | at least 0 | flow | 0.131 ns | | |
+| flow_hold, worst hold slack at the fast Liberty with a 5 % derate | at least 0 | flow | 0.080 ns | | |
 
 The project's own rows:
 
 | Row | Limit | Bench | typ | slow | fast |
 |---|---|---|---|---|---|
-| flow_pulses, extra or missing pulses on the way enables and restore, routed netlist with annotated delays at slow and fast, same run | at most 0 | flow | 0 | | |
+| flow_pulses, extra or missing pulses on the way enables and restore, routed netlist with annotated delays at slow and fast | at most 0 | flow | 0 | | |
 | code_before_eoc, code settled before eoc rises | at least 20 ns | conversion | 97.2 ns | 144.8 ns | 79.1 ns |
 | cosim_conversion, cosim_staircase, reports of the logic ahead of the analog time at no input edge of an accepted time point | at most 0 | conversion, staircase | 0 | 0 | 0 |
-| sampling_oxide, largest held gate-source or gate-drain voltage | at most 1.6 V | sampling | 1.251 V | 1.203 V | 1.322 V |
-| sampling_drain_source, largest held drain-source voltage | at most 1.6 V | sampling | 1.200 V | 1.121 V | 1.320 V |
-| generator_oxide, extracted generator | at most 1.6 V | generator | 1.415 V | 1.394 V | 1.518 V |
-| generator_drain_source, extracted generator | at most 1.6 V | generator | 1.209 V | 1.089 V | 1.325 V |
+| settle, worst residue of a bottom plate at a later decision, model with this corner's ways and timing | at most 100 uV | settling | 0.20 uV | 0.15 uV | 0.46 uV |
+| sampling_oxide, largest held gate-source or gate-drain voltage | at most 1.6 V | sampling | 1.237 V | 1.193 V | 1.322 V |
+| sampling_drain_source, largest held drain-source voltage | at most 1.6 V | sampling | 1.200 V | 1.120 V | 1.320 V |
+| generator_oxide, extracted generator | at most 1.6 V | generator | 1.400 V | 1.368 V | 1.502 V |
+| generator_drain_source, extracted generator | at most 1.6 V | generator | 1.212 V | 1.114 V | 1.323 V |
+| generator_non_overlap, smallest gap between the two phases' switch gates | at least 1 ns | generator | 2.98 ns | 3.98 ns | 2.67 ns |
+
+The generator bench also prints each tap's largest excursion from its level during a conversion,
+beside generator_settle and without a row of its own: v3q +8.8, +8.8 and +8.8 %, vhalf +15.7, +9.6 and
++17.3 %, and v1q +23.6, +27.0 and +22.9 % at typ, slow and fast.
 
 The drawn blocks are signed off alone by `signoff run signoff/comparator.toml` and `signoff run
 signoff/step_generator.toml`, each with zero DRC errors in the kit's deck, an LVS match, the project's own
 measure of the kit rules LU.b and the wide-line spaces, and one row on the extracted block at every corner:
-the comparator's decision at 1 mV and vref/32 common mode, 13.7, 19.7 and 10.0 ns at typ, slow and fast
-against at most 30 ns, and the generator's worst tap error with its tanks preset 2% low, 0.271, 0.343 and
-0.173 % against at most 1%. The comparator's configuration also holds the planted layout fault, and the whole
-ADC's the planted circuit fault.
+the comparator's decision at 1 mV and vref/32 common mode, 13.7, 19.7 and 10.1 ns at typ, slow and fast
+against at most 30 ns, and the generator's worst tap error with its tanks preset 2% low, 0.359, 0.429 and
+0.122 % against at most 1%. The comparator is 1868 um2 and the generator 0.2436 mm2. The comparator's
+configuration also holds the planted layout fault, and the whole ADC's the planted circuit faults.
 
-Energy per conversion at typ, over the same eight levels in both modes (the logic parts are OpenSTA
-report_power estimates of the routed netlist with its parasitics, which the energy bench routes itself):
+Energy per conversion at typ, over the same eight levels in both modes. The saving counts what the
+specification counts: vref and the whole vddd rail, which holds the bottom-switch and generator drivers
+and every instance of the routed control logic with its leakage. The logic parts are OpenSTA report_power
+estimates of the routed netlist with its parasitics, which the energy bench routes itself:
 
 | Part | four-step | one-step |
 |---|---|---|
-| vref | 16.56 pJ | 27.16 pJ |
-| vddd transistors (bottom-switch and generator drivers) | 2.68 pJ | 0.20 pJ |
-| sequencer instances | 2.66 pJ | 0.88 pJ |
-| counted for the saving | 21.91 pJ | 28.24 pJ |
+| vref | 16.19 pJ | 27.13 pJ |
+| vddd transistors (bottom-switch and generator drivers) | 1.44 pJ | 0.20 pJ |
+| control logic, routed, with leakage | 11.69 pJ | 10.46 pJ |
+| counted for the saving | 29.32 pJ | 37.79 pJ |
 | vdda (comparator, ready detector, delay line, sampling switch) | 8.82 pJ | 8.84 pJ |
-| SAR register instances, with the clock trees and buffers of its inputs | 23.43 pJ | 23.29 pJ |
-| logic leakage | 0.57 pJ | 0.56 pJ |
-| total | 54.72 pJ, 6.84 uW | |
+| total | 38.14 pJ, 4.77 uW | |
 
-The saving misses the stretch goal of 25%. On the schematic with estimated parasitics it was 28.99%; the
-drawn generator's wiring, plates and thick-oxide bootstraps raise the four-step vref and vddd parts, and
-the routed sequencers draw 2.66 pJ against 1.90 pJ synthesised. The SAR register is clocked only at its
-own decisions. Synthesised, it drew 27.59 pJ before that change and 11.58 pJ after it; routed, its clock
-trees and input buffers add the rest. The energy split at slow and fast, device voltages, nodes against
-the rails, the crossings of the ranges and the layouts are in the datasheet. Everything that is not met
-or not built yet is listed in `signoff/pending`.
+The control logic's 11.69 pJ splits into flip-flops 4.51, other register logic 3.33, sequencers 2.19,
+the port buffers of ready and quarter 0.58, other buffers 0.42, input port buffers 0.31 and leakage
+0.37 pJ. `signoff sim signoff/midstep_sar.toml energy --corner slow` and `--corner fast` gave savings of
+22.74 % and 19.02 % and total power of 4.61 and 6.02 uW on the same count.
+
+The saving meets its row and misses the stretch goal of 25 %. Earlier releases of this README gave
+22.42 %, a figure that counted the sequencers but left out the SAR register and its clock trees, which
+share the sequencers' supply. On the specification's count that design saved 11.9 % (45.90 against
+52.09 pJ). The control logic has since lost its clock trees, enable latches and unneeded buffers (26.66
+to 11.69 pJ in four-step mode), and the step generator was resized and rescheduled for energy (vref and
+vddd transistors 19.24 to 17.63 pJ in four-step mode, with the generator grown from 0.181 to
+0.2436 mm2). With ideal taps the model gives 14.97 pJ for those two parts, so the generator as built
+costs 2.66 pJ. The energy split at slow and fast, device voltages, nodes against the rails, the
+crossings of the ranges and the layouts are in the datasheet. Everything that is not met or not built
+yet is listed in `signoff/pending`.
 
 The planted circuit fault, `tests/faults/hold_gate_long_switches.patch` (a fault of the whole ADC's
 configuration), makes the hold gate take its delay from its two switching pull-up devices, made long,
 with the always-on device made short. The node between them then floats as both turn off and is kicked
 above vdda, so xhdp2 holds more than 1.6 V drain to source, which the row sampling_drain_source catches.
 The second planted circuit fault, `tests/faults/low_way_narrow.patch`, draws the b256 low way of
-bottom_switch5 ten times narrower. The model's own switch run then reads 2741 Ohm against 251 Ohm, and its
-SNDR at typ falls to 46.95 dB, which the row resolve catches. The planted layout fault,
+bottom_switch5 ten times narrower. The settling bench (`benches/model.py --settling`) reads the way
+resistances from a switch deck and the bit timing from the loop deck, and the model's residue of a
+bottom plate at the next decision rises from 0.20 uV to 58,370 uV at typ, which the project's row
+settle (at most 100 uV) catches in about 15 s a corner. The planted layout fault,
 `tests/faults/pair_gate_crossed.patch` in the comparator's configuration, puts the gate of one input-pair
 finger on inn instead of inp, which LVS catches.
 
 The command bench model (`benches/model.py`) runs the model of errors, noise and energy at each corner.
-It simulates its blocks itself (comparator noise and offset against common mode, sampling lag, way
-resistances, the loop's timing, device capacitances and idle currents) and two conversions of the whole
-ADC on transistors, and prints the SNDR over 20 mismatch draws and the model's energy against the
-transistors. `make records` runs the longer records of the model (linearity over every code, a
+It simulates its blocks itself from plain decks in `benches/` (comparator noise and offset against common
+mode, sampling lag, way resistances, the loop's timing, device capacitances and idle currents) and four
+conversions of the whole ADC on transistors (a settling conversion at 512, then 160, 480 and 864), and
+prints the SNDR over 20 mismatch draws and the model's vref and vddd energy of each conversion against
+the transistors', with agree on the worst of the three. `make records` runs the longer records of the model (linearity over every code, a
 65536-point spectrum) outside the sign-off. The command bench flow (`benches/flow.py`) takes sar_control
 through the kit's stock OpenROAD flow, reads its violations and its slack at the slow and fast Liberty,
 and counts the pulses of the routed netlist with annotated delays in Icarus. The datasheet gives both in
@@ -126,20 +143,22 @@ converts eight codes with a stray ready pulse after the tenth decision at each l
 codes with a dip on ready, a dip on quarter and a runt on ready at six of the decisions, where only the
 capacitor being decided may move and the code and eoc must hold. The Icarus testbench holds rst_n low
 with the other inputs unknown or at either level, in 128 combinations, and counts the outputs that are
-still unknown. `signoff sim signoff/midstep_sar.toml logic` printed 0 failures in 2514 conversions, with
-192 stray-pulse and 9504 runt checks, and 0 unknown outputs, in 16 to 29 s. The planted logic fault,
-`tests/faults/sequencer_steps_swapped.patch`, swaps the quarter terms of the 3q and half decodes. Every
-code stays right, and the check of the way sequence catches it with 6213 failures.
+still unknown. In the clean-clone run below, the logic bench printed 0 failures in 882 conversions at
+each of the three loop timings (2646 in all), with 192 stray-pulse, 11,880 runt and 72 residual-hazard
+checks, and 0 unknown outputs. The planted logic fault, `tests/faults/sequencer_steps_swapped.patch`,
+swaps the quarter terms of the 3q and half decodes. Every code stays right, and the check of the way
+sequence catches it with 2155 failures at each loop timing.
 
-The whole of `.ci/run` on a clean clone of commit c2bb2ed took 51 min 43 s of wall time on this
-machine's eight cores and ended with exit status 0, with SIGNOFF PASS for the whole ADC, the comparator
-and the step generator. It misses the aim of 30 minutes. The rows took 31 minutes, and the planted faults
-19 minutes, most of it the model bench run again at each corner for the fault low_way_narrow, at about
-8.5 minutes a corner on one thread. The stretch goal of the saving stays on `signoff/pending`, which
-gates nothing. The figures above are from that run. The commits after it change the documents, the
-datasheet's figures with their script and the wording of that list, and give the benches one helper
-that runs a tool into its log and one writer of the whole ADC's staircase deck, whose decks are the
-same text as before.
+The whole of `.ci/run` on a clean clone of commit fb0af95, run as `/usr/bin/time -v bash .ci/run` with
+an empty HOME, took 32 min 34 s of wall time on this machine's eight cores and 12,545 s (209 min) of CPU
+time, and ended with exit status 0 and SIGNOFF PASS for the whole ADC, the comparator and the step
+generator. `make test` took 46 s, the whole ADC's configuration 31 min 16 s (12,397 s of CPU, of which
+90 s of wall time for the three planted faults), the comparator's 9 s and the generator's 20 s. Both
+aims of the landing check, 30 minutes on eight cores and 120 CPU minutes, are missed and stand in
+`signoff/pending`: about 63 whole-ADC conversions on transistors and the 40-seed offset bench at three
+corners set the time. On a machine with two cores the same work would take at least 105 minutes, close to the landing's limit of 120. The
+figures above are from that run unless a line names another. The commits after it change the documents
+and comments only.
 
 ## Getting started
 

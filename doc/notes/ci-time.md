@@ -24,7 +24,7 @@ drawn comparator and generator (DRC, LVS, extraction and their rows) were not me
 | fault low_way_narrow | three corners | the model bench, about 2140 s | the settling bench, 43 s | |
 | fault hold_gate_long_switches | three corners | the sampling bench, 156 s | unchanged | |
 | fault sequencer_steps_swapped | | the logic bench, 28 s | unchanged | |
-| make test, clean copy | | 56 s | unchanged | build and 210 tests |
+| make test, clean copy | | 56 s | 46 s in the clean-clone run below | build and 237 tests |
 
 The model bench before was measured at typ only, and the sums take that figure for slow and fast.
 The before sums take 1151 s, the offset bench's earlier figure at typ, for each of its three corners,
@@ -54,9 +54,9 @@ About 63 whole-ADC conversions on transistors make up about 150 of the 217 minut
 staircase, 9 in the conversion bench, 18 in the energy bench, 12 in the model bench), at 1.5 to 3
 minutes each, almost all of it in evaluating the kit's PSP devices. Their counts are the
 specification's or the rows' own, and the model bench needs a settling conversion, because a preset of
-the tanks does not hold at power-up (doc/notes/ci-model-bench.md). The one setting found that halves a
+the tanks does not hold at power-up (note "Run time of the model bench"). The one setting found that halves a
 conversion, xtrtol=7, stopped the slow staircase and moved the energy of a conversion by 2 %
-(doc/notes/ci-whole-adc-steps.md). xtrtol=2, the only larger setting that ran through in a later
+(note "Time steps of the whole-ADC decks"). xtrtol=2, the only larger setting that ran through in a later
 screen, saves about 14 % of a conversion. The offset bench was the other large item, 59 minutes over
 120 runs, and now takes 39. Its servo starts at a 16 mV step at vref/2 and at a 4 mV step from the
 result of the level before at the four lower common modes, 33 cycles in place of 52, and each level's
@@ -69,3 +69,40 @@ decision.
 
 `.ci/run` now prints the wall, user and system time of `make test` and of each configuration's
 `signoff run`, so the landing's own log gives these figures.
+
+## Clean-clone run
+
+`/usr/bin/time -v bash .ci/run` on a clean clone of commit fb0af95, with an empty HOME, on this
+machine's eight cores, took 32 min 34 s of wall time and 12,488 s of user and 56 s of system time
+(209 CPU minutes), with SIGNOFF PASS for all three configurations. A hand-run crossing bench shared
+one core with it for its first ten minutes.
+
+| Step | wall | CPU (user + system) |
+|---|---|---|
+| `make test` | 46 s | 46 s |
+| `signoff run signoff/comparator.toml` | 9 s | 24 s |
+| `signoff run signoff/midstep_sar.toml` | 1876 s | 12,397 s |
+| of which the rows | 1785 s | |
+| of which the planted faults | 90 s | |
+| `signoff run signoff/step_generator.toml` | 20 s | 74 s |
+
+signoff prints no CPU time for a bench. The wall time of each run below is taken from the first and
+last file times of its run folder; each is one ngspice thread, except the energy bench (its two decks
+and the flow side by side) and the model bench (its block runs two at a time beside its conversions),
+and every run met the load of the others.
+
+| Bench | typ | slow | fast |
+|---|---|---|---|
+| staircase | 1399 s | 1353 s | 1382 s |
+| conversion | 546 s | 475 s | 580 s |
+| energy | 1605 s | | |
+| model | 731 s | 683 s | 738 s |
+| offset, 40 seeds | 2366 s over the 120 runs of the three corners | | |
+| generator | 52 s | 61 s | 56 s |
+| sampling | 67 s | 50 s | 51 s |
+| settling | 17 s | 11 s | 13 s |
+| logic | 52 s | | |
+| flow | 131 s | | |
+
+On two cores the same 209 CPU minutes take at least 105 minutes, which leaves little of the
+120-minute landing, and both aims stay missed.

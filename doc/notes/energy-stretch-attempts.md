@@ -3,8 +3,8 @@
 save_energy_stretch asks for a saving of 25 % at typ on the specification's count: vref and the whole
 vddd rail, which holds the bottom-switch and generator drivers and every instance of the routed control
 logic with its leakage. On that count the design first gave 11.9 % (45.90 against 52.09 pJ at typ), and
-three rounds of work have taken it to 22.43 % (the energy bench in the clean-clone run of `.ci/run` on
-commit 9bd2ec8). Each round is recorded in its own note, and the figures below are from the runs named
+three rounds of work have taken it to 22.43 % (29.32 against 37.79 pJ, the energy bench in the
+clean-clone runs of `.ci/run` on commits 9bd2ec8 and fb0af95). Each round is recorded in its own note, and the figures below are from the runs named
 there.
 
 | Attempt | What changed | Four-step part before, after (typ) | Note |
