@@ -584,13 +584,13 @@ of those lines in its interlock, are the kit's thick-oxide devices, which carry 
      - fast
      - Unit
    * - sampling switch and bottom switches, oxide
-     - 1.251 (1.561)
-     - 1.203 (1.489)
+     - 1.237 (1.561)
+     - 1.193 (1.488)
      - 1.322 (1.642)
      - V
    * - sampling switch and bottom switches, drain-source
-     - 1.200 (1.592)
-     - 1.121 (1.510)
+     - 1.200 (1.591)
+     - 1.120 (1.511)
      - 1.320 (1.684)
      - V
    * - sampling switch and bottom switches, gate-bulk
@@ -604,24 +604,24 @@ of those lines in its interlock, are the kit's thick-oxide devices, which carry 
      - 2.073 (2.073)
      - V
    * - generator, oxide
-     - 1.415 (1.546)
-     - 1.394 (1.437)
-     - 1.518 (1.653)
+     - 1.400 (1.489)
+     - 1.368 (1.397)
+     - 1.502 (1.577)
      - V
    * - generator, drain-source
-     - 1.209 (1.253)
-     - 1.089 (1.157)
-     - 1.325 (1.355)
+     - 1.212 (1.246)
+     - 1.114 (1.139)
+     - 1.323 (1.359)
      - V
    * - generator, gate-bulk
-     - 1.607 (1.607)
-     - 1.492 (1.514)
-     - 1.697 (1.698)
+     - 1.616 (1.622)
+     - 1.491 (1.526)
+     - 1.709 (1.710)
      - V
    * - generator, junction
-     - 1.607 (1.607)
-     - 1.492 (1.507)
-     - 1.696 (1.697)
+     - 1.616 (1.616)
+     - 1.491 (1.491)
+     - 1.709 (1.709)
      - V
 
 The gate-bulk and junction figures have no row. The SG13G2 Process Specification (Rev. 1.2), sections 2.1
@@ -642,7 +642,7 @@ ready detector, the delay line and the bottom switches, how far it goes above it
 below vss, held for 1 ns, from the end of the first sampling phase on (the supply ramp and the
 conversion that the logic runs before its first sample are left out). The boost buses belong to the
 sampling switch and are left to its device voltages. Run ``signoff sim signoff/crossings/crossings.toml
-rails --corner typ,slow,fast``:
+rails --corner typ,slow,fast`` on commit fb0af95:
 
 .. list-table::
    :header-rows: 1
@@ -658,8 +658,8 @@ rails --corner typ,slow,fast``:
      - 14
      - mV
    * - comparator, below vss
-     - 39
-     - 29
+     - 40
+     - 30
      - 125
      - mV
    * - ready detector, above its supply
@@ -674,7 +674,7 @@ rails --corner typ,slow,fast``:
      - mV
    * - delay line, above its supply
      - 52
-     - 118
+     - 115
      - 28
      - mV
    * - delay line, below vss
@@ -684,22 +684,22 @@ rails --corner typ,slow,fast``:
      - mV
    * - bottom switches, above its supply
      - 1
-     - 3
+     - 1
      - 2
      - mV
    * - bottom switches, below vss
      - 35
-     - 27
-     - 53
+     - 29
+     - 55
      - mV
    * - sample falling to both boost buses below 0.1 V
      - 0.81
-     - 1.21
+     - 1.22
      - 0.64
      - ns
    * - sample falling to hold at vdda/2
      - 2.33
-     - 3.40
+     - 3.41
      - 1.98
      - ns
 
@@ -712,8 +712,8 @@ Crossings
 
 Each block's shortest bench was run at the crossings of the specification's ranges by ``make crossings``,
 which runs ``signoff sim signoff/crossings/crossings.toml`` on the extracted comparator and generator.
-The offset figure is the sigma of four seeds, the same seeds at every crossing, whose sigma at the three
-corners above, from the 40-seed runs of ``signoff run signoff/midstep_sar.toml``, is 3.4, 3.0 and 4.4 mV.
+The offset column was run on commit fb0af95 and the others on 290e75a, whose circuits are the same. The offset figure is the sigma of four seeds, the same seeds at every crossing, whose sigma at the
+three corners above, from the 40-seed runs of the clean-clone run, is 2.25, 1.87 and 3.22 mV.
 
 .. list-table::
    :header-rows: 1
@@ -727,84 +727,113 @@ corners above, from the 40-seed runs of ``signoff run signoff/midstep_sar.toml``
      - Generator tap error, %
      - Generator oxide, V
      - Generator drain-source, V
+     - Generator non-overlap, ns
      - b256 step error, %
    * - ss_cold_high
      - 200.6
-     - 2.95
+     - 1.96
      - 67.0 to 70.7
-     - 1.425
+     - 1.400
      - 1.321
-     - 0.274
-     - 1.494
-     - 1.328
-     - 0.217
+     - 0.385
+     - 1.476
+     - 1.341
+     - 2.65
+     - 3.27
    * - ff_hot_low
      - 205.9
-     - 4.46
-     - 59.1 to 65.6
-     - 1.205
+     - 3.04
+     - 59.1 to 65.5
+     - 1.199
      - 1.080
-     - 0.176
-     - 1.341
-     - 1.089
-     - 0.010
+     - 0.117
+     - 1.332
+     - 1.082
+     - 3.27
+     - 0.033
+   * - ff_cold_high
+     - 121.3
+     - 2.16
+     - 55.1 to 57.6
+     - 1.418
+     - 1.320
+     - 0.378
+     - 1.477
+     - 1.323
+     - 2.05
+     - 0.043
    * - ss_hot_low
-     - 378.8
-     - 3.74
-     - 73.5 to 82.2
-     - 1.458
+     - 378.9
+     - 2.65
+     - 73.5 to 82.1
+     - 1.403
      - 1.085
-     - 0.276
-     - 1.330
-     - 1.092
-     - 0.030
+     - 0.364
+     - 1.295
+     - 1.106
+     - 4.79
+     - 1.66
    * - sf_cold_low
      - 217.2
-     - 4.08
-     - 65.3 to 73.6
-     - 1.112
-     - 1.162
-     - 0.305
-     - 1.373
-     - 1.089
-     - 0.000
+     - 2.80
+     - 65.3 to 73.5
+     - 1.108
+     - 1.142
+     - 0.360
+     - 1.353
+     - 1.110
+     - 3.02
+     - 0.69
    * - fs_cold_low
      - 219.1
-     - 2.83
-     - 64.2 to 70.8
-     - 1.156
+     - 1.87
+     - 64.2 to 70.7
+     - 1.131
      - 1.080
-     - 0.295
-     - 1.366
-     - 1.089
-     - 0.006
+     - 0.374
+     - 1.343
+     - 1.107
+     - 3.35
+     - 0.57
    * - ss_bcs
      - 252.8
-     - 2.98
-     - 60.0 to 69.2
-     - 1.161
-     - 1.099
-     - 0.355
-     - 1.394
-     - 1.089
-     - 0.014
+     - 1.96
+     - 60.0 to 69.1
+     - 1.153
+     - 1.098
+     - 0.488
+     - 1.368
+     - 1.113
+     - 3.98
+     - 0.84
    * - ff_wcs
      - 197.6
-     - 4.27
-     - 68.3 to 72.0
-     - 1.344
+     - 3.02
+     - 68.2 to 72.0
+     - 1.342
      - 1.320
      - 0.120
-     - 1.525
-     - 1.326
-     - 0.008
+     - 1.502
+     - 1.323
+     - 2.66
+     - 0.12
 
-The crossings are ss at 1.32 V and -20 C (ss_cold_high), ff at 1.08 V and 85 C (ff_hot_low), ss at
-1.08 V and 85 C (ss_hot_low), sf and fs at 1.08 V and -20 C, ss transistors at 1.08 V and -20 C with bcs
-passives (ss_bcs), and ff transistors at 1.32 V and 85 C with wcs passives (ff_wcs). The b256 step error
-is that of the largest capacitor's bottom plate at the end of each of its four steps, each 70 ns long
-(the shortest quarter at slow), in percent of a quarter of vref. Every block works at every crossing and
-every row holds there.
+The crossings are ss at 1.32 V and -20 C (ss_cold_high), ff at 1.08 V and 85 C (ff_hot_low), ff at
+1.32 V and -20 C (ff_cold_high), ss at 1.08 V and 85 C (ss_hot_low), sf and fs at 1.08 V and -20 C, ss
+transistors at 1.08 V and -20 C with bcs passives (ss_bcs), and ff transistors at 1.32 V and 85 C with wcs
+passives (ff_wcs). The b256 step error is the largest error of the largest capacitor's bottom plate at
+the end of any of its four steps, each 70 ns long (the shortest quarter at slow), in percent of a quarter
+of vref. The v3q, vhalf and v1q ways are sized for gate energy and leave a few percent of their step to
+the next way, so the step to v3q ends 3.27 % short at ss_cold_high; the low way, sized for accuracy,
+finishes the plate, and the model's residue at the next decision (the row settle) stays below 1 uV at
+every corner. Every block works at every crossing and every row holds there.
+
+With the thick-oxide devices at the process opposite to the thin-oxide ones (``signoff sim
+signoff/crossings/crossings.toml generator_opposed --corner
+ss_cold_high,ff_hot_low,ff_cold_high,ss_hot_low,ss_bcs,ff_wcs``), which the kit's separate thick-oxide
+library allows, the generator's smallest non-overlap is 1.90 ns at ff_cold_high with the thick-oxide
+devices at ss (5.27 ns at most elsewhere), its worst tap error 0.50 % at ss_bcs, and its held oxide and
+drain-source voltages at most 1.53 V and 1.33 V, against the rows' 1 ns, 1 %, 1.6 V and 1.6 V.
 
 The slowest loop is at ss, 85 C and 1.08 V, where the delay line's long starving devices lose mobility.
 Its staircase (``signoff sim signoff/crossings/crossings.toml staircase --corner ss_hot_low``) gives a

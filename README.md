@@ -163,7 +163,7 @@ and comments only.
 ## Getting started
 
 On a fresh machine with the tools listed below, this runs one conversion bench at the typical corner
-(three conversions from power-up, about 4 minutes on one core):
+(three conversions from power-up, about 9 to 11 minutes on one core):
 
 ```
 make conversion
