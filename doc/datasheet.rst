@@ -836,14 +836,13 @@ devices at ss (5.27 ns at most elsewhere), its worst tap error 0.50 % at ss_bcs,
 drain-source voltages at most 1.53 V and 1.33 V, against the rows' 1 ns, 1 %, 1.6 V and 1.6 V.
 
 The slowest loop is at ss, 85 C and 1.08 V, where the delay line's long starving devices lose mobility.
-Its staircase (``signoff sim signoff/crossings/crossings.toml staircase --corner ss_hot_low``) gives a
-code error of 0 LSB from the endpoint line, 2.71 us of end-of-conversion margin and a conversion time of
-3.792 us. Its log holds 11 reports of the logic running up to 0.22 ns past an accepted analog step, and
-none of them at a time that is not an input edge taken from an accepted point (the row cosim_staircase
-there). Two of them fall in the fourth bit cycle, where the logic took quarter's rising edge. At fast and
-hot, the conversions just either side of mid-scale (``signoff sim signoff/crossings/crossings.toml
-midscale --corner fast``) give codes 511 and 513 for the centres of 511 and 512, the 1 LSB described
-above.
+Its staircase (``signoff sim signoff/crossings/crossings.toml staircase --corner ss_hot_low``, on commit
+fb0af95) gives a code error of 0 LSB from the endpoint line, 2.70 us of end-of-conversion margin and a
+conversion time of 3.795 us. Its log holds 10 reports of the logic running up to 0.22 ns past an
+accepted analog step, and none of them at a time that is not an input edge taken from an accepted point
+(the row cosim_staircase there). At fast and hot, the conversions just either side of mid-scale
+(``signoff sim signoff/crossings/crossings.toml midscale --corner fast``, on commit 290e75a) give codes
+511 and 513 for the centres of 511 and 512, the 1 LSB described above.
 
 Model of errors, noise and energy
 ---------------------------------
