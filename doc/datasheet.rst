@@ -1437,8 +1437,8 @@ Open items
 
 Every part of the specification is built. The stretch goal of a 25 % saving is missed (22.43 % at typ
 on the specification's count) and stands in ``signoff/pending`` with its figure and three recorded
-attempts. The landing check misses its aims of 30 minutes on eight cores and 120 CPU minutes (32 min
-34 s and 209 CPU minutes on a clean clone), which the same list records. The clear of the control logic
+attempts. The landing check takes 28 min 15 s on eight cores, within its aim of 30 minutes, and 184 CPU
+minutes against its aim of 120, which the same list records. The clear of the control logic
 as hold falls is not timed by OpenSTA and is checked only by the gate-level run. No bench on transistors
 checks that ready never rises while run is low. The model's vref energy lies 4 to 6 % below the
 transistors' at slow, and the cause is not analysed. The offset bench's check of its servo range has no

@@ -425,9 +425,9 @@ unless the line says otherwise.
      - The planted low way is caught by the settling bench (row settle), 43 CPU seconds over three
        corners, the model's block decks are plain decks in benches/, and ``.ci/run`` prints the time of
        each step. The offset bench's servo takes 33 cycles a seed in place of 52. The rows' whole-ADC
-       conversions on transistors still take most of the time, so the aims of 30 minutes and 120 CPU
-       minutes are not reached: the clean-clone run of ``.ci/run`` on commit fb0af95 took 32 min 34 s
-       on eight cores and 209 CPU minutes, and the pending list records both.
+       conversions on transistors still take most of the time. The clean-clone run of ``.ci/run`` on
+       commit d26f83c took 28 min 15 s on eight cores, within the aim of 30 minutes, and 184 CPU
+       minutes, which misses the aim of 120 and stands on the pending list.
      - the time printed by ``.ci/run`` for each configuration
    * - L7
      - The printed DNL estimate sqrt(2^N) sigma_u is that of a conventional 1024-unit array, not of two

@@ -98,8 +98,8 @@ estimates of the routed netlist with its parasitics, which the energy bench rout
 
 The control logic's 11.69 pJ splits into flip-flops 4.51, other register logic 3.33, sequencers 2.19,
 the port buffers of ready and quarter 0.58, other buffers 0.42, input port buffers 0.31 and leakage
-0.37 pJ. `signoff sim signoff/midstep_sar.toml energy --corner slow` and `--corner fast` gave savings of
-22.74 % and 19.02 % and total power of 4.61 and 6.02 uW on the same count.
+0.37 pJ. `signoff sim signoff/midstep_sar.toml energy --corner slow` and `--corner fast` on commit 290e75a
+gave savings of 22.74 % and 19.02 % and total power of 4.61 and 6.02 uW on the same count.
 
 The saving meets its row and misses the stretch goal of 25 %. Earlier releases of this README gave
 22.42 %, a figure that counted the sequencers but left out the SAR register and its clock trees, which
@@ -119,8 +119,8 @@ above vdda, so xhdp2 holds more than 1.6 V drain to source, which the row sampli
 The second planted circuit fault, `tests/faults/low_way_narrow.patch`, draws the b256 low way of
 bottom_switch5 ten times narrower. The settling bench (`benches/model.py --settling`) reads the way
 resistances from a switch deck and the bit timing from the loop deck, and the model's residue of a
-bottom plate at the next decision rises from 0.20 uV to 58,370 uV at typ, which the project's row
-settle (at most 100 uV) catches in about 15 s a corner. The planted layout fault,
+bottom plate at the next decision rises from 0.20 to 0.46 uV to between 57,380 and 64,400 uV at the
+three corners, which the project's row settle (at most 100 uV) catches in about 15 s a corner. The planted layout fault,
 `tests/faults/pair_gate_crossed.patch` in the comparator's configuration, puts the gate of one input-pair
 finger on inn instead of inp, which LVS catches.
 
@@ -149,16 +149,17 @@ checks, and 0 unknown outputs. The planted logic fault, `tests/faults/sequencer_
 swaps the quarter terms of the 3q and half decodes. Every code stays right, and the check of the way
 sequence catches it with 2155 failures at each loop timing.
 
-The whole of `.ci/run` on a clean clone of commit fb0af95, run as `/usr/bin/time -v bash .ci/run` with
-an empty HOME, took 32 min 34 s of wall time on this machine's eight cores and 12,545 s (209 min) of CPU
-time, and ended with exit status 0 and SIGNOFF PASS for the whole ADC, the comparator and the step
-generator. `make test` took 46 s, the whole ADC's configuration 31 min 16 s (12,397 s of CPU, of which
-90 s of wall time for the three planted faults), the comparator's 9 s and the generator's 20 s. Both
-aims of the landing check, 30 minutes on eight cores and 120 CPU minutes, are missed and stand in
-`signoff/pending`: about 63 whole-ADC conversions on transistors and the 40-seed offset bench at three
-corners set the time. On a machine with two cores the same work would take at least 105 minutes, close to the landing's limit of 120. The
-figures above are from that run unless a line names another. The commits after it change the documents
-and comments only.
+The whole of `.ci/run` on a clean clone of commit d26f83c, run as `/usr/bin/time -v bash .ci/run` with
+an empty HOME on this machine's eight cores with nothing else running, took 28 min 15 s of wall time and
+11,067 s (184 min) of CPU time, and ended with exit status 0 and SIGNOFF PASS for the whole ADC, the
+comparator and the step generator. `make test` took 43 s, the whole ADC's configuration 27 min 1 s
+(10,926 s of CPU, of which 87 s of wall time for the three planted faults), the comparator's 7 s and the
+generator's 18 s. It meets the aim of 30 minutes on eight cores and misses that of 120 CPU minutes,
+which stands in `signoff/pending`: about 63 whole-ADC conversions on transistors and the 40-seed offset
+bench at three corners set the time. On a machine with two cores the same work would take at least
+92 minutes of the landing's 120. Every figure above is the same in that run and in the earlier
+clean-clone run of commit fb0af95 (32 min 34 s, with one other bench sharing the machine for its first
+ten minutes). The commits after d26f83c change the documents only.
 
 ## Getting started
 

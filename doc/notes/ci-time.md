@@ -106,3 +106,34 @@ and every run met the load of the others.
 
 On two cores the same 209 CPU minutes take at least 105 minutes, which leaves little of the
 120-minute landing, and both aims stay missed.
+
+The same check on a clean clone of commit d26f83c, whose benches and circuits are those of fb0af95 with
+the model bench's repeated constants removed, ran with nothing else on the machine. It took 28 min 15 s
+of wall time and 11,015 s of user and 52 s of system time (184 CPU minutes), and every figure of the
+report was the same as in the run above.
+
+| Step | wall | CPU (user + system) |
+|---|---|---|
+| `make test` | 43 s | 44 s |
+| `signoff run signoff/comparator.toml` | 7 s | 21 s |
+| `signoff run signoff/midstep_sar.toml` | 1621 s | 10,926 s |
+| of which the rows | 1534 s | |
+| of which the planted faults | 87 s | |
+| `signoff run signoff/step_generator.toml` | 18 s | 71 s |
+
+| Bench | typ | slow | fast |
+|---|---|---|---|
+| staircase | 1213 s | 1143 s | 1177 s |
+| conversion | 458 s | 434 s | 485 s |
+| energy | 1386 s | | |
+| model | 646 s | 581 s | 613 s |
+| offset, 40 seeds | 2116 s over the 120 runs of the three corners | | |
+| generator | 45 s | 47 s | 48 s |
+| sampling | 48 s | 45 s | 41 s |
+| settling | 12 s | 11 s | 12 s |
+| logic | 42 s | | |
+| flow | 113 s | | |
+
+It meets the aim of 30 minutes on eight cores, with the energy bench's four-step deck and the
+staircases as its longest runs, and misses that of 120 CPU minutes. On two cores the same work takes at
+least 92 minutes of the 120-minute landing.
