@@ -525,8 +525,9 @@ three attempts recorded on the pending list.
 The generator bench runs the extracted generator with the five stepped capacitors of one side, each
 stepped in its own bit cycle, for four conversions from empty tanks. Over its last conversion it drew
 21.78, 25.25 and 19.97 pJ from vref and 1.34, 1.03 and 2.25 pJ from vddd at typ, slow and fast, a bench
-figure without a row. It prints each tap's largest excursion from its level during the conversions
-beside generator_settle:
+figure without a row. The smallest gap between the two phases' switch gates, the project's row
+generator_non_overlap (at least 1 ns), is 2.98, 3.98 and 2.67 ns there. The bench prints each tap's
+largest excursion from its level during the conversions beside generator_settle:
 
 .. list-table::
    :header-rows: 1
