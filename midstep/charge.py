@@ -72,8 +72,14 @@ class Network:
 
     def settle(self, links):
         """Close links (pairs of node names), settle completely and book each source's charge."""
-        matrix = self.matrix()
-        old_charge = matrix @ self.voltage
+        state = (self.matrix(), np.zeros(len(self.index)))
+        self.settle_between(links, state, state)
+
+    def settle_between(self, links, before, after):
+        """settle, with the plates' charges Q = K V - offset given as (K, offset) before and after."""
+        old_matrix, old_offset = before
+        old_charge = old_matrix @ self.voltage - old_offset
+        matrix, offset = after
         label = self.groups(links)
 
         fixed = {}
@@ -93,12 +99,12 @@ class Network:
                 incidence[label == group, column] = 1.0
             known = voltage * (~np.isin(label, free))
             system = incidence.T @ matrix @ incidence
-            target = incidence.T @ (old_charge - matrix @ known)
+            target = incidence.T @ (old_charge + offset - matrix @ known)
             if np.any(np.abs(np.diag(system)) == 0):
                 raise MeasureError("a floating group of nodes holds no capacitance")
             voltage = known + incidence @ np.linalg.solve(system, target)
 
-        new_charge = matrix @ voltage
+        new_charge = matrix @ voltage - offset
         for group, (name, volts) in fixed.items():
             members = label == group
             delivered = float(np.sum(new_charge[members] - old_charge[members]))

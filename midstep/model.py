@@ -484,40 +484,7 @@ class ChannelNetwork(Network):
 
     def settle(self, links, channels=()):
         """Close links with the given channels conducting, settle completely and book each source."""
-        old_matrix, old_offset = self.with_channels(self.channels)
-        old_charge = old_matrix @ self.voltage - old_offset
-        matrix, offset = self.with_channels(channels)
-        label = self.groups(links)
-
-        fixed = {}
-        for name, volts in self.sources.items():
-            group = label[self.index[name]]
-            if group in fixed and fixed[group][1] != volts:
-                raise MeasureError(f"links join sources {fixed[group][0]} and {name}")
-            fixed[group] = (name, volts)
-
-        voltage = self.voltage.copy()
-        for group, (name, volts) in fixed.items():
-            voltage[label == group] = volts
-        free = [group for group in np.unique(label) if group not in fixed]
-        if free:
-            incidence = np.zeros((len(label), len(free)))
-            for column, group in enumerate(free):
-                incidence[label == group, column] = 1.0
-            known = voltage * (~np.isin(label, free))
-            system = incidence.T @ matrix @ incidence
-            target = incidence.T @ (old_charge + offset - matrix @ known)
-            if np.any(np.abs(np.diag(system)) == 0):
-                raise MeasureError("a floating group of nodes holds no capacitance")
-            voltage = known + incidence @ np.linalg.solve(system, target)
-
-        new_charge = matrix @ voltage - offset
-        for group, (name, volts) in fixed.items():
-            members = label == group
-            delivered = float(np.sum(new_charge[members] - old_charge[members]))
-            self.charge[name] += delivered
-            self.energy[name] += volts * delivered
-        self.voltage = voltage
+        self.settle_between(links, self.with_channels(self.channels), self.with_channels(channels))
         self.channels = list(channels)
 
 
