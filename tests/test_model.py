@@ -81,16 +81,20 @@ def test_conventional_array_dnl():
     assert np.std(widths) == pytest.approx(math.sqrt(2 ** 10) * sigma, rel=0.06)
 
 
-def test_dnl_estimate_against_the_draws():
-    sigma = 0.002
-    widths = []
-    for draw in range(800):
+def drawn_dnl(draws, sigma):
+    """DNL of every code for each of draws pairs of arrays, seeds 0 to draws - 1."""
+    rows = []
+    for draw in range(draws):
         rng = np.random.default_rng(draw)
         sides = {side: model.draw_side(rng, sigma) for side in "pn"}
-        dnl = linearity(model.transition_levels(sides, 1.0))[0]
-        # codes 511 and 512, then 255 and 767
-        widths.append(dnl[[510, 511, 254, 766]])
-    spread = np.std(widths, axis=0)
+        rows.append(linearity(model.transition_levels(sides, 1.0))[0])
+    return np.array(rows)
+
+
+def test_dnl_estimate_against_the_draws():
+    sigma = 0.002
+    # codes 511 and 512, then 255 and 767
+    spread = np.std(drawn_dnl(800, sigma)[:, [510, 511, 254, 766]], axis=0)
     estimate = model.dnl_sigma_estimate(10, sigma)
     assert estimate == pytest.approx(16 * sigma)
     assert spread[:2] == pytest.approx([estimate] * 2, rel=0.06)
@@ -101,12 +105,7 @@ def test_dnl_estimate_against_the_draws():
 
 def test_dnl_of_the_worst_code_from_the_model():
     sigma = 0.002
-    worst = []
-    for draw in range(300):
-        rng = np.random.default_rng(draw)
-        sides = {side: model.draw_side(rng, sigma) for side in "pn"}
-        worst.append(linearity(model.transition_levels(sides, 1.0))[0])
-    spread = np.std(worst, axis=0)
+    spread = np.std(drawn_dnl(300, sigma), axis=0)
     assert spread.max() == pytest.approx(model.dnl_sigma_estimate(10, sigma), rel=0.12)
     assert np.argmax(spread) in (510, 511)
 
