@@ -1438,7 +1438,7 @@ Open items
 
 Every part of the specification is built. The stretch goal of a 25 % saving is missed (22.43 % at typ
 on the specification's count) and stands in ``signoff/pending`` with its figure and three recorded
-attempts. The landing check takes 28 min 15 s on eight cores, within its aim of 30 minutes, and 184 CPU
+attempts. The landing check takes 28 min 57 s on eight cores, within its aim of 30 minutes, and 190 CPU
 minutes against its aim of 120, which the same list records. The clear of the control logic
 as hold falls is not timed by OpenSTA and is checked only by the gate-level run. No bench on transistors
 checks that ready never rises while run is low. The model's vref energy lies 4 to 6 % below the

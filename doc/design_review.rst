@@ -426,7 +426,7 @@ unless the line says otherwise.
        corners, the model's block decks are plain decks in benches/, and ``.ci/run`` prints the time of
        each step. The offset bench's servo takes 33 cycles a seed in place of 52. The rows' whole-ADC
        conversions on transistors still take most of the time. The clean-clone run of ``.ci/run`` on
-       commit d26f83c took 28 min 15 s on eight cores, within the aim of 30 minutes, and 184 CPU
+       commit a81dfdc took 28 min 57 s on eight cores, within the aim of 30 minutes, and 190 CPU
        minutes, which misses the aim of 120 and stands on the pending list.
      - the time printed by ``.ci/run`` for each configuration
    * - L7

@@ -149,17 +149,18 @@ checks, and 0 unknown outputs. The planted logic fault, `tests/faults/sequencer_
 swaps the quarter terms of the 3q and half decodes. Every code stays right, and the check of the way
 sequence catches it with 2155 failures at each loop timing.
 
-The whole of `.ci/run` on a clean clone of commit d26f83c, run as `/usr/bin/time -v bash .ci/run` with
-an empty HOME on this machine's eight cores with nothing else running, took 28 min 15 s of wall time and
-11,067 s (184 min) of CPU time, and ended with exit status 0 and SIGNOFF PASS for the whole ADC, the
-comparator and the step generator. `make test` took 43 s, the whole ADC's configuration 27 min 1 s
-(10,926 s of CPU, of which 87 s of wall time for the three planted faults), the comparator's 7 s and the
+The whole of `.ci/run` on a clean clone of commit a81dfdc, run as `/usr/bin/time -v bash .ci/run` with
+an empty HOME on this machine's eight cores with nothing else running, took 28 min 57 s of wall time and
+11,374 s (190 min) of CPU time, and ended with exit status 0 and SIGNOFF PASS for the whole ADC, the
+comparator and the step generator. `make test` took 45 s, the whole ADC's configuration 27 min 42 s
+(11,232 s of CPU, of which 78 s of wall time for the three planted faults), the comparator's 8 s and the
 generator's 18 s. It meets the aim of 30 minutes on eight cores and misses that of 120 CPU minutes,
 which stands in `signoff/pending`: about 63 whole-ADC conversions on transistors and the 40-seed offset
 bench at three corners set the time. On a machine with two cores the same work would take at least
-92 minutes of the landing's 120. Every figure above is the same in that run and in the earlier
-clean-clone run of commit fb0af95 (32 min 34 s, with one other bench sharing the machine for its first
-ten minutes). The commits after d26f83c change the documents only.
+95 minutes of the landing's 120. Every figure above is the same in that run and in the earlier
+clean-clone runs of commits fb0af95 (32 min 34 s, with one other bench sharing the machine for its first
+ten minutes) and d26f83c (28 min 15 s, 184 CPU minutes). The commits after a81dfdc change the documents
+only.
 
 ## Getting started
 

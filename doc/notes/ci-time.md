@@ -137,3 +137,8 @@ report was the same as in the run above.
 It meets the aim of 30 minutes on eight cores, with the energy bench's four-step deck and the
 staircases as its longest runs, and misses that of 120 CPU minutes. On two cores the same work takes at
 least 92 minutes of the 120-minute landing.
+
+A third clean-clone run, of commit a81dfdc (one settle for both charge networks of the model, and a
+test helper), printed the same figures again and took 28 min 57 s of wall time and 11,323 s of user and
+52 s of system time (190 CPU minutes): `make test` 45 s, the comparator 8 s, the whole ADC 1662 s of
+wall time and 11,232 s of CPU (faults 78 s of wall time), the generator 18 s.
