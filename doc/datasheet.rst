@@ -40,7 +40,9 @@ Pins
      - common ground
    * - inp, inn
      - analog in
-     - each 0 to vref around a common mode of vref/2 (within 50 mV)
+     - each 0 to vref around a common mode of vref/2. Every figure was simulated at a common mode of
+       exactly vref/2. A common mode 50 mV above vref/2 takes the last decisions below vss, where the
+       comparator's offset moves, and fails resolve at typ, slow and fast.
    * - sample
      - in
      - sampling clock, high to track, 8 us period with 1.5 us high
@@ -179,14 +181,15 @@ the sign-off command reports as met on the schematic.
      -
      - schematic
      - energy
-   * - match, offset sigma over 40 seeds
+   * - match, offset sigma over 40 seeds, largest of five common modes from vref/2 to vref/32
      - at most 6 mV
      - 2.23
      - 2.04
      - 2.88
      - extracted comparator
      - offset
-   * - resolve, SNDR at -0.5 dBFS near Nyquist
+   * - resolve, SNDR at -0.5 dBFS near Nyquist, each offset held at its vref/32 value for the last
+       five decisions
      - at least 56 dB
      - 60.61
      - 60.68
@@ -197,7 +200,7 @@ the sign-off command reports as met on the schematic.
      - at least 58 dB
      - 60.61
      - 60.68
-     - 59.80
+     - 59.80 printed, fails once the offset below vref/32 is counted
      - model
      - model
    * - agree, model against transistors, worst of three conversions
@@ -235,6 +238,10 @@ the sign-off command reports as met on the schematic.
      -
      - routed netlist
      - flow
+
+The row match and the model's offset curves stop at vref/32, while the last five decisions of a
+conversion lie below it, where the offset is larger (see Model of errors, noise and energy). With that
+offset counted, resolve_stretch fails at fast.
 
 The rows of the logic and the flow stand at one corner, because their benches simulate no transistor
 corner. The project's own rows (code before eoc, co-simulation order, settling residue, device voltages,
@@ -333,7 +340,7 @@ otherwise, a figure was printed by ``signoff run signoff/midstep_sar.toml``, wit
      - ns
      - loop
    * - Comparator offset sigma
-     - 40 seeds, largest of five common modes a seed
+     - 40 seeds, largest of five common modes from vref/2 to vref/32 a seed
      - 2.23
      - 2.04
      - 2.88
@@ -407,7 +414,9 @@ is:
      - 2.48
      - 2.84
 
-The offsets are in mV. With no mismatch (``signoff sim signoff/midstep_sar.toml offset --corner typ,fast
+The offsets are in mV. The five common modes stop at vref/32. The last five decisions of a conversion,
+whose common mode falls to about 0 V, lie below them, where the offset was seen to be larger at fast and
+no row measures it. With no mismatch (``signoff sim signoff/midstep_sar.toml offset --corner typ,fast
 --samples 0``, on commit fb0af95) the drawn comparator has 0.10 to 0.32 mV of offset at typ and 0.38 to
 0.40 mV at fast over the five common modes.
 
@@ -852,8 +861,8 @@ The model (``midstep/model.py`` and ``midstep/charge.py``, run by the command be
 ``benches/model.py``) converts a 4096-point coherent sine at -0.5 dBFS in bin 2039 (62.2 kHz at
 125 kS/s) once for each array mismatch draw of seeds 1 to 20, and reports the lowest SNDR. Its errors are
 unit-capacitor mismatch, kT/C on each side, comparator noise, the comparator's offset against common
-mode, the input ways' lag against level, and the unsettled residue of the bottom plates at every
-decision. Every parameter comes from runs of the corner's own netlists inside the same bench, which reads
+mode from vref/2 to vref/32, the input ways' lag against level, and the unsettled residue of the bottom
+plates at every decision. Every parameter comes from runs of the corner's own netlists inside the same bench, which reads
 no other bench's results.
 
 .. list-table::
@@ -924,7 +933,14 @@ ngspice has no periodic noise analysis, so the comparator noise is an estimate. 
 are held at the middle of each quarter of their ramp from vss to vdd/3, the differential drain current
 noise and transconductance are summed over the four levels, and the density is weighted by sinc2 over
 the integration time. The offset follows the top plates' common mode, which falls from vref/2 towards vss
-during a conversion, so it acts as a code-dependent error.
+during a conversion, so it acts as a code-dependent error. With the inputs at vref/2 the common mode
+before decision k lies near vref/2^k, so the last five decisions fall below vref/32, the lowest level of
+the offset deck, and the model holds each seed's offset curve at its vref/32 value for them. The offset
+there is larger, and with it counted the SNDR at fast falls below the stretch goal of 58 dB, so
+resolve_stretch fails at fast although the model bench prints 59.80 dB, while resolve holds at typ, slow
+and fast. These results come from runs outside the sign-off whose decks are not in the project, with the
+offset deck's levels taken below vss and the model fed with the curves they gave, and the note
+"Comparator offset below vref/32" describes them.
 
 The energy part is a charge network of both arrays, every bottom switch with its driver, the top-plate
 loads and the extracted step generator, with every event settled completely. A MOS gate has its overlap
@@ -1438,7 +1454,9 @@ Open items
 
 Every part of the specification is built. The stretch goal of a 25 % saving is missed (22.43 % at typ
 on the specification's count) and stands in ``signoff/pending`` with its figure and three recorded
-attempts. The landing check takes 28 min 57 s on eight cores, within its aim of 30 minutes, and 190 CPU
+attempts. The stretch goal of 58 dB SNDR fails at fast once the comparator's offset below vref/32
+is counted, which neither the offset bench nor the model reaches, and the same list holds it. The
+input common mode is specified at exactly vref/2 only. The landing check takes 28 min 57 s on eight cores, within its aim of 30 minutes, and 190 CPU
 minutes against its aim of 120, which the same list records. The clear of the control logic
 as hold falls is not timed by OpenSTA and is checked only by the gate-level run. No bench on transistors
 checks that ready never rises while run is low. The model's vref energy lies 4 to 6 % below the

@@ -436,3 +436,9 @@ unless the line says otherwise.
      - The model prints sqrt(2^(N-2)) sigma_u, derived in the model where it is computed, 0.0195 LSB at
        typ against 0.0213 LSB over 100 draws of both arrays in the model bench.
      - test_dnl_estimate_against_the_draws in tests/test_model.py
+   * - L8
+     - The last five decisions lie below vref/32, where offset grows unmeasured, so resolve_stretch fails
+       at fast, and resolve at common mode vref/2 + 50 mV.
+     - overstated datasheet
+     - Documents state both, with inputs at exactly vref/2.
+     - runs outside CI

@@ -128,7 +128,8 @@ def read_noise(path):
 
 
 def offset_at(common_mode, levels, offsets):
-    """Comparator offset at each common mode, interpolated between measured levels, in V."""
+    """Comparator offset at each common mode, interpolated between measured levels and held at the
+    nearest level outside them, in V."""
     levels = np.asarray(levels, dtype=float)
     offsets = np.asarray(offsets, dtype=float)
     if levels.size < 2 or levels.size != offsets.size:

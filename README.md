@@ -34,7 +34,7 @@ their extracted netlists (capacitance only); the other blocks are schematics wit
 Unless a line says otherwise, the figures were printed by `signoff run signoff/midstep_sar.toml` in the
 run of `.ci/run` on a clean clone that the end of this section describes.
 
-Rows of the specification, four-step mode:
+Rows of the specification, four-step mode, with the inputs' common mode at exactly vref/2:
 
 | Row | Limit | Bench | typ | slow | fast |
 |---|---|---|---|---|---|
@@ -45,16 +45,27 @@ Rows of the specification, four-step mode:
 | save_energy, saving against one-step on the specification's count | at least 15 % | energy | 22.43 % | | |
 | save_energy_stretch | at least 25 % | energy | 22.43 % (missed) | | |
 | sip_power, total power at 125 kS/s | at most 10 uW | energy | 4.77 uW | | |
-| match, comparator offset sigma, 40 seeds, extracted comparator | at most 6 mV | offset | 2.23 mV | 2.04 mV | 2.88 mV |
+| match, comparator offset sigma, 40 seeds, extracted comparator, largest of five common modes from vref/2 to vref/32 | at most 6 mV | offset | 2.23 mV | 2.04 mV | 2.88 mV |
 | generator_settle, worst tap error from empty tanks, extracted generator | at most 1 % | generator | 0.359 % | 0.429 % | 0.122 % |
-| resolve, SNDR at -0.5 dBFS near Nyquist, lowest of 20 mismatch draws, model | at least 56 dB | model | 60.61 dB | 60.68 dB | 59.80 dB |
-| resolve_stretch | at least 58 dB | model | 60.61 dB | 60.68 dB | 59.80 dB |
+| resolve, SNDR at -0.5 dBFS near Nyquist, lowest of 20 mismatch draws, model with each offset held at its vref/32 value for the last five decisions | at least 56 dB | model | 60.61 dB | 60.68 dB | 59.80 dB |
+| resolve_stretch | at least 58 dB | model | 60.61 dB | 60.68 dB | 59.80 dB printed, fails once the offset below vref/32 is counted |
 | agree, model's four-step energy against the transistors, worst of three conversions | at most 15 % | model | 0.94 % | 4.95 % | 0.92 % |
 | logic_bench, failures of the self-checking logic bench | at most 0 | logic | 0 | | |
 | logic_reset, outputs unknown after reset in Icarus | at most 0 | logic | 0 | | |
 | flow_routed, router, DRC and antenna violations of the routed control logic | at most 0 | flow | 0 | | |
 | flow_setup, worst setup slack at the slow Liberty with a 5 % derate | at least 0 | flow | 0.131 ns | | |
 | flow_hold, worst hold slack at the fast Liberty with a 5 % derate | at least 0 | flow | 0.080 ns | | |
+
+Monotonic switching lowers the top plates' common mode by about vref/2 during a conversion, so with the
+inputs at vref/2 the last five decisions lie below vref/32 and the tenth falls to about 0 V. The offset
+bench's five common modes stop at vref/32, and the model holds each seed's offset curve at its vref/32
+value below it, so neither match nor resolve counts the larger offset of those five decisions. Counted
+at their common modes, the SNDR at fast falls below the stretch goal of 58 dB, so resolve_stretch fails
+there, while resolve still holds at typ, slow and fast. With the inputs' common mode 50 mV above vref/2
+the last decisions go below vss, where the offset moves further, and resolve fails at typ, slow and fast.
+Those results come from runs outside the sign-off whose decks are not in the project (the offset deck
+with its levels taken below vss, the model fed with the offset curves it gave, and the whole ADC on
+transistors at the higher common mode), and the note "Comparator offset below vref/32" describes them.
 
 The project's own rows:
 
