@@ -862,8 +862,8 @@ The model (``midstep/model.py`` and ``midstep/charge.py``, run by the command be
 125 kS/s) once for each array mismatch draw of seeds 1 to 20, and reports the lowest SNDR. Its errors are
 unit-capacitor mismatch, kT/C on each side, comparator noise, the comparator's offset against common
 mode from vref/2 to vref/32, the input ways' lag against level, and the unsettled residue of the bottom
-plates at every decision. Every parameter comes from runs of the corner's own netlists inside the same bench, which reads
-no other bench's results.
+plates at every decision. Every parameter comes from runs of the corner's own netlists inside the same
+bench, which reads no other bench's results.
 
 .. list-table::
    :header-rows: 1
@@ -1456,9 +1456,10 @@ Every part of the specification is built. The stretch goal of a 25 % saving is m
 on the specification's count) and stands in ``signoff/pending`` with its figure and three recorded
 attempts. The stretch goal of 58 dB SNDR fails at fast once the comparator's offset below vref/32
 is counted, which neither the offset bench nor the model reaches, and the same list holds it. The
-inputs' common mode is characterised at exactly vref/2 alone (see Pins). The landing check takes
-28 min 57 s on eight cores, within its aim of 30 minutes, and 190 CPU minutes against its aim of 120,
-which the same list records. The clear of the control logic as hold falls is not timed by OpenSTA and is checked only by the gate-level run. No bench on transistors
-checks that ready never rises while run is low. The model's vref energy lies 4 to 6 % below the
+inputs' common mode is characterised at exactly vref/2 alone (see Pins). The landing check took
+20 min 20 s on eight cores in its latest clean-clone run (commit cf54ccf), within its aim of 30
+minutes, and 128 CPU minutes against its aim of 120, which the same list records. The clear of the
+control logic as hold falls is not timed by OpenSTA and is checked only by the gate-level run. No bench
+on transistors checks that ready never rises while run is low. The model's vref energy lies 4 to 6 % below the
 transistors' at slow, and the cause is not analysed. The offset bench's check of its servo range has no
 test of its own and was run once with a servo cut short.

@@ -171,7 +171,9 @@ bench at three corners set the time. On a machine with two cores the same work w
 95 minutes of the landing's 120. Every figure above is the same in that run and in the earlier
 clean-clone runs of commits fb0af95 (32 min 34 s, with one other bench sharing the machine for its first
 ten minutes) and d26f83c (28 min 15 s, 184 CPU minutes). The commits after a81dfdc change the documents
-only.
+and one docstring of the model. A clean-clone run of commit cf54ccf, made the same way, took 20 min 20 s
+of wall time and 7,664 s (128 min) of CPU time, with the same verdicts and the same worst figure and
+range of every row. The cause of its shorter time on the same work was not analysed.
 
 ## Getting started
 

@@ -142,3 +142,11 @@ A third clean-clone run, of commit a81dfdc (one settle for both charge networks 
 test helper), printed the same figures again and took 28 min 57 s of wall time and 11,323 s of user and
 52 s of system time (190 CPU minutes): `make test` 45 s, the comparator 8 s, the whole ADC 1662 s of
 wall time and 11,232 s of CPU (faults 78 s of wall time), the generator 18 s.
+
+A fourth clean-clone run, of commit cf54ccf (documents and one docstring changed since a81dfdc), printed
+the same verdicts and the same worst figure and range of every row, and took 20 min 20 s of wall time
+and 7,608 s of user and 56 s of system time (128 CPU minutes): `make test` 35 s, the comparator 7 s,
+the whole ADC 1158 s of wall time and 7,547 s of CPU (faults 59 s of wall time), the generator 15 s.
+The benches and their settings were those of a81dfdc, and the cause of the shorter time was not
+analysed. It still misses the aim of 120 CPU minutes, and on two cores the same work would take at
+least 64 minutes of the 120-minute landing.
